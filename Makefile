@@ -1,55 +1,72 @@
-# eng_afe: the ENG recording front end on IHP SG13G2.
-#   make          the main job: every bench of the whole circuit at tt, one after another,
-#                 with the figures each prints and the rows they meet or miss
-#   make test     what CI runs: the measurement tests, the operating-point start values,
-#                 the whole sign-off run, the pending list
-#   make blocks   the design-aid block benches in benches/blocks/, at tt
-#   make clean    remove build/
+# ---------------------------------------------------------------------------------------
+# Makefile  eng_afe benches, sign-off and tests
+# ---------------------------------------------------------------------------------------
 # signoff is the project's sign-off command (installed, not part of this tree).
 
-SHELL := /bin/bash
-PYTHON ?= python3
-CONFIG := signoff/eng_afe.toml
-BENCHES := ac noise cmrr settle isupply tone cmwin loop_cmfb loop_gain startup nef
-BLOCK_DECKS := $(sort $(wildcard benches/blocks/*.sp))
+SHELL       := /bin/bash
+PYTHON      ?= python3
+CONFIG      := signoff/eng_afe.toml
+STACK       := signoff/stack.toml
+BENCHES     := ac noise cmrr settle isupply tone cmwin loop_cmfb loop_gain startup nef
+BLOCK_DECKS := $(sort $(filter-out benches/blocks/gain_tb_%.sp,$(wildcard benches/blocks/*.sp)))
 
-.PHONY: all tt test pytest nodesets signoff pending blocks clean
+.PHONY: all tt test pytest signoff pending blocks layout clean
 
 all: tt
 
-tt: nodesets
+# every whole-circuit bench at tt
+tt: layout
 	@set -e; for b in $(BENCHES); do \
 	  echo "==== $$b at tt"; signoff sim $(CONFIG) $$b --corner tt; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# operating-point start values for the benches (benches/include/nodeset.spice): a 40 ms
-# power-up transient at tt, slow_cold and fast_cold, written to build/nodesets/
-# fast.inc is written last, so it stands for the whole set
-nodesets: build/nodesets/fast.inc
-
-build/nodesets/fast.inc: engafe/nodesets.py benches/nodesets/powerup.sp $(wildcard spice/*.spice)
-	$(PYTHON) -m engafe.nodesets build/nodesets
-
-signoff: nodesets
+signoff: layout
+	signoff run $(STACK)
 	signoff run $(CONFIG)
 
 pending:
 	@echo "==== signoff/pending: rows and parts not met or not built yet"; cat signoff/pending
 
-# CI: the tests, then the whole sign-off run; the pending list is printed whatever the
-# verdict, and the target fails if either the tests or the sign-off run fail.
-test: nodesets
+# CI: the tests, then the whole sign-off runs of the drawn stack and of the whole
+# circuit (which simulates the stack extracted); the pending list is printed whatever the
+# verdict, and the target fails if either the tests or the sign-off run fail
+test: layout
 	@rc=0; $(PYTHON) -m pytest -q tests || rc=1; \
+	signoff run $(STACK) || rc=1; \
 	signoff run $(CONFIG) || rc=1; \
 	echo "==== signoff/pending: rows and parts not met or not built yet"; cat signoff/pending; \
 	exit $$rc
 
+# design-aid block decks at tt; gain_settle.sp writes the start values that gain_ac.sp reads
+BLOCK_FIRST := benches/blocks/gain_settle.sp
 blocks:
-	@set -e; mkdir -p build/blocks; cp benches/blocks/.spiceinit build/blocks/; \
-	for d in $(BLOCK_DECKS); do echo "==== $$d"; \
-	  (cd build/blocks && ngspice -b ../../$$d 2>&1 | grep -E '^[A-Za-z0-9_]+ = ') ; done
+	@mkdir -p build/blocks; cp benches/blocks/.spiceinit build/blocks/; rc=0; \
+	for d in $(BLOCK_FIRST) $(filter-out $(BLOCK_FIRST),$(BLOCK_DECKS)); do \
+	  echo "==== $$d"; log=build/blocks/$$(basename $$d .sp).log; \
+	  (cd build/blocks && ngspice -b ../../$$d > ../../$$log 2>&1) || { echo "FAILED: $$d (see $$log)"; rc=1; }; \
+	  grep -E '^[A-Za-z0-9_]+ = ' $$log || true; done; exit $$rc
 
 clean:
 	rm -rf build
+
+# ---- drawn input stage -------------------------------------------------------------
+# Magic draws the stack from the kit's generators; the resistors then get the implant
+# layers that Magic leaves out of its GDS; Magic extracts it (capacitance only) and
+# layout/pex.py gives the netlist that the whole-circuit benches simulate
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/stack.gds build/layout/stack_pex.spice
+
+build/layout/stack.gds: layout/stack.tcl layout/resistor_layers.py
+	@mkdir -p build/layout; rm -f build/layout/stack_magic.gds
+	$(MAGIC) layout/stack.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/stack_magic.gds || { tail -5 build/layout/magic.log; exit 1; }
+	$${PYTHON_EXE:-python3} layout/resistor_layers.py build/layout/stack_magic.gds $@
+
+build/layout/stack_pex.spice: build/layout/stack.gds layout/extract.tcl layout/pex.py spice/stack.spice
+	rm -f build/layout/stack_magic.spice
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/stack_magic.spice || { tail -5 build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/pex.py build/layout/stack_magic.spice spice/stack.spice $@

@@ -11,6 +11,9 @@ Vd dd 0 dc 0 ac 1
 Vcm cm 0 dc 0 ac 0
 Vrng rng_s 0 dc {vdd}
 Xdut vdd 0 inp inn out range ibias eng_afe
+* Each analysis after the first is preceded by an op: after an AC analysis ngspice's
+* next operating point could start from the AC solution, and Newton then failed
+* (loop_gain at fast_cold, second injection).
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,6 +22,7 @@ ac lin 3 900 1100
 wrdata cmrr_dm.txt v(out)
 alter vd ac=0
 alter vcm ac=1
+op
 ac lin 3 900 1100
 wrdata cmrr_cm.txt v(out)
 .endc

@@ -21,6 +21,9 @@ Vi2 b2 a2 dc 0 ac 0
 Ii2 0 b2 dc 0 ac 0
 Vi3 b3 a3 dc 0 ac 0
 Ii3 0 b3 dc 0 ac 0
+* Each analysis after the first is preceded by an op: after an AC analysis ngspice's
+* next operating point could start from the AC solution, and Newton then failed
+* (loop_gain at fast_cold, second injection).
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,30 +35,35 @@ let ivi=i(vi1)
 wrdata loop_cmfb1_v.txt vb ivi
 alter vi1 ac=0
 alter ii1 ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b1)
 let ivi=i(vi1)
 wrdata loop_cmfb1_i.txt vb ivi
 alter ii1 ac=0
 alter vi2 ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b2)
 let ivi=i(vi2)
 wrdata loop_cmfb2_v.txt vb ivi
 alter vi2 ac=0
 alter ii2 ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b2)
 let ivi=i(vi2)
 wrdata loop_cmfb2_i.txt vb ivi
 alter ii2 ac=0
 alter vi3 ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b3)
 let ivi=i(vi3)
 wrdata loop_cmfb3_v.txt vb ivi
 alter vi3 ac=0
 alter ii3 ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b3)
 let ivi=i(vi3)

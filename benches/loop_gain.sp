@@ -16,6 +16,9 @@ Vrng rng_s 0 dc {vdd}
 Xdut vdd 0 inp inn out range ibias a b eng_afe_open_gain
 Vi b a dc 0 ac 0
 Ii 0 b dc 0 ac 0
+* Each analysis after the first is preceded by an op: after an AC analysis ngspice's
+* next operating point could start from the AC solution, and Newton then failed
+* (loop_gain at fast_cold, second injection).
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,6 +30,7 @@ let ivi=i(vi)
 wrdata loop_gain_high_v.txt vb ivi
 alter vi ac=0
 alter ii ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b)
 let ivi=i(vi)
@@ -34,12 +38,14 @@ wrdata loop_gain_high_i.txt vb ivi
 alter ii ac=0
 alter vrng dc=0
 alter vi ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b)
 let ivi=i(vi)
 wrdata loop_gain_low_v.txt vb ivi
 alter vi ac=0
 alter ii ac=1
+op
 ac dec 20 1 100meg
 let vb=v(b)
 let ivi=i(vi)

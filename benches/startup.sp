@@ -5,11 +5,14 @@ eng_afe startup: 1 ms supply ramp from zero charge, 1 s, then the 1 kHz gain
 * device's drain-source voltage. A 20 uV-peak 1 kHz tone starts at 0.99 s; its gain is
 * fitted over 1.005-1.015 s (the gain stage must not still wait on its pseudo-resistors).
 * Writes startup.txt; engafe.post startup prints cm1_err_mv..cm3_err_mv, cm_err_mv (the
-* worst), ser1_vds_mv..ser3_vds_mv and gain_db.
+* worst), ser1_vds_mv..ser3_vds_mv, gain_db, and the stack's source nodes and GO
+* averaged over the tone's window (itop_v, sn1_v..sn3_v, go_v), to hold against the
+* aided operating point of the other benches (ac prints op_itop_v ..).
 .include spice/eng_afe.spice
 .option method=gear reltol=1e-4
 Vdd vdd 0 pwl(0 0 1m {vdd})
-Ibias vdd ibias pwl(0 0 1m 1u)
+* IBIAS ramps with VDD, with a real source's compliance to VDD (see include/drive.spice)
+Bibias vdd ibias i = 1u*min(time/1m, 1)*(1 - exp(-max(v(vdd) - v(ibias), 0)/50m))
 Vd dd 0 dc 0 sin(0 20u 1k 0.99)
 Vcm cm 0 dc 0
 Ep inp_s cm dd 0 0.5
@@ -25,7 +28,10 @@ Cl out 0 5p
 * elsewhere the step may grow to 100 us. Without them the transient stalls ("timestep too
 * small") at a release at some corners, and with a 10 us limit everywhere it takes ~15 min.
 Vtg1 tg1 0 pulse(0 1 0 1u 1u 3u 10u 200)
-Vtg2 tg2 0 pulse(0 1 13m 1u 1u 3u 10u 700)
+* the releases' guide has the period {guide}, which engafe.bench sets: 10 us, and 2 us
+* when a first run stops there (PSP103 has no voltage limiting, and Newton can leave on
+* a long step through a logic edge)
+Vtg2 tg2 0 pulse(0 1 13m {guide/10} {guide/10} {guide*0.3} {guide} {7m/guide})
 Vtg3 tg3 0 pulse(0 1 0.985 1u 1u 3u 10u 3100)
 Rtg1 tg1 0 1meg
 Rtg2 tg2 0 1meg
@@ -35,7 +41,7 @@ Xdut vdd 0 inp inn out range ibias eng_afe
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out xdut.xcore.xstk.m1 xdut.xcore.xstk.m2 xdut.xcore.xstk.m3
+save out xdut.xcore.itop xdut.go xdut.xcore.xstk.m1 xdut.xcore.xstk.m2 xdut.xcore.xstk.m3
 + xdut.xcore.xstk.r1 xdut.xcore.xstk.r2 xdut.xcore.xstk.r3
 + xdut.xcore.xstk.sn1 xdut.xcore.xstk.sp2 xdut.xcore.xstk.sn2 xdut.xcore.xstk.sp3
 + xdut.xcore.xstk.sn3
@@ -49,6 +55,13 @@ let ref3=v(xdut.xcore.xstk.r3)
 let ser1=v(xdut.xcore.xstk.sn1)-v(xdut.xcore.xstk.sp2)
 let ser2=v(xdut.xcore.xstk.sn2)-v(xdut.xcore.xstk.sp3)
 let ser3=v(xdut.xcore.xstk.sn3)
-wrdata startup.txt v(out) cm1 cm2 cm3 ref1 ref2 ref3 ser1 ser2 ser3
+let itop=v(xdut.xcore.itop)
+let sn1=v(xdut.xcore.xstk.sn1)
+let sp2=v(xdut.xcore.xstk.sp2)
+let sn2=v(xdut.xcore.xstk.sn2)
+let sp3=v(xdut.xcore.xstk.sp3)
+let sn3=v(xdut.xcore.xstk.sn3)
+let go=v(xdut.go)
+wrdata startup.txt v(out) cm1 cm2 cm3 ref1 ref2 ref3 ser1 ser2 ser3 itop sn1 sp2 sn2 sp3 sn3 go
 .endc
 .end

@@ -55,6 +55,17 @@ def _axis(name, x, y, yname, complex_ok=False, positive=False, min_points=2):
     return x, y
 
 
+def increasing_rows(time):
+    """Boolean mask of the rows to keep so that time strictly increases: of rows that share
+    a time stamp, the last one stands for them. Time that goes back is an error."""
+    t = _as_array("time", time)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time goes back in the record, not only repeats")
+    keep = np.ones(t.size, dtype=bool)
+    keep[:-1] = t[1:] > t[:-1]
+    return keep
+
+
 def thermal_voltage(temp_c):
     """kT/q in volts at temp_c degrees Celsius."""
     return K_BOLTZMANN * (temp_c + 273.15) / Q_ELECTRON
@@ -207,6 +218,20 @@ def tone_amplitude(time, v, f0, t_from, t_to):
     The record is resampled on a uniform grid over a whole number of periods and fitted by
     least squares with a constant, a slope, and the sine and cosine at f0 and at 2 f0 and
     3 f0 (so that a drift or a harmonic does not leak into the fundamental)."""
+    return _tone_fit(time, v, f0, t_from, t_to)[0]
+
+
+def tone_phase(time, v, f0, t_from, t_to):
+    """Phase in degrees, in [0, 360), of the f0 component of v against sin(2 pi f0 t).
+
+    A component A sin(2 pi f0 t + phi) gives phi; an inverted copy of the sine gives 180."""
+    amp, phase = _tone_fit(time, v, f0, t_from, t_to)
+    if amp <= 1e-12 * float(np.max(np.abs(np.asarray(v, dtype=float)))):
+        raise MeasureError(f"no {f0} Hz component: its phase is undefined")
+    return phase
+
+
+def _tone_fit(time, v, f0, t_from, t_to):
     t, y = _axis("time", time, v, "signal", min_points=8)
     if f0 <= 0:
         raise MeasureError(f"frequency must be positive, got {f0}")
@@ -228,7 +253,21 @@ def tone_amplitude(time, v, f0, t_from, t_to):
         cols += [np.sin(k * w * tu), np.cos(k * w * tu)]
     a = np.column_stack(cols)
     coef, *_ = np.linalg.lstsq(a, yu, rcond=None)
-    return float(math.hypot(coef[2], coef[3]))
+    # coef[2] sin + coef[3] cos = A sin(w t + phi), A cos(phi) = coef[2], A sin(phi) = coef[3]
+    phase = math.degrees(math.atan2(coef[3], coef[2])) % 360.0
+    return float(math.hypot(coef[2], coef[3])), float(phase)
+
+
+def mean_over(time, v, t_from, t_to):
+    """Time average of v over [t_from, t_to] (trapezoids on the samples inside)."""
+    t, y = _axis("time", time, v, "signal")
+    if not (t[0] <= t_from < t_to <= t[-1] * (1 + 1e-12)):
+        raise MeasureError(f"window {t_from}-{t_to} s is not inside the record ({t[0]}-{t[-1]} s)")
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples inside {t_from}-{t_to} s")
+    ts, ys = t[inside], y[inside]
+    return float(np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (ts[-1] - ts[0]))
 
 
 def tian_return_ratio(v1, i1, v2, i2):

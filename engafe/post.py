@@ -34,6 +34,17 @@ def _col(table, name, where):
     return column(table, name, where)
 
 
+def _transient(folder, name):
+    """A transient table whose rows are in strictly increasing time.
+
+    Where ngspice cuts its step to a few attoseconds at an edge, wrdata prints several
+    rows under one time stamp; only the last of such rows is kept."""
+    table = _load(folder, name)
+    time = _col(table, "time", name).real
+    keep = m.increasing_rows(time)
+    return {key: value[keep] for key, value in table.items()}
+
+
 _FIGURES = []
 
 
@@ -44,7 +55,13 @@ def _emit(name, value):
     _FIGURES.append((name, float(value)))
 
 
+STATE_NODES = ("itop", "sn1", "sp2", "sn2", "sp3", "sn3", "go")
+
+
 def post_ac(folder):
+    op = _load(folder, "ac_op.txt")
+    for node in STATE_NODES:
+        _emit(f"op_{node}_v", float(_col(op, node, "ac_op.txt")[0].real))
     for rng in ("high", "low"):
         path = f"ac_{rng}.txt"
         t = _load(folder, path)
@@ -67,6 +84,11 @@ def post_noise(folder):
     f, d = _noise_density(folder, "noise.txt")
     _emit("in_1k_nv", m.density_at(f, d, TONE_HZ) * 1e9)
     _emit("in_int_uv", m.integrated_noise(f, d, *NOISE_BAND_HZ) * 1e6)
+
+
+def post_stack_noise(folder):
+    f, d = _noise_density(folder, "stack_noise.txt")
+    _emit("in_1k_nv", m.density_at(f, d, TONE_HZ) * 1e9)
 
 
 def post_nef(folder):
@@ -98,7 +120,7 @@ def post_cmrr(folder):
 def post_settle(folder):
     for direction in ("low", "high"):
         path = f"settle_to_{direction}.txt"
-        t = _load(folder, path)
+        t = _transient(folder, path)
         time = _col(t, "time", path).real
         out = _col(t, "v(out)", path).real
         go = _col(t, "go", path).real
@@ -108,7 +130,7 @@ def post_settle(folder):
 
 
 def post_isupply(folder):
-    t = _load(folder, "isupply.txt")
+    t = _transient(folder, "isupply.txt")
     time = _col(t, "time", "isupply.txt").real
     idd = _col(t, "idd", "isupply.txt").real
     t0, t1 = 1e-3, time[-1]
@@ -123,7 +145,7 @@ def post_isupply(folder):
 
 
 def _tone_gain(folder, path, t_from, t_to):
-    t = _load(folder, path)
+    t = _transient(folder, path)
     time = _col(t, "time", path).real
     out = _col(t, "v(out)", path).real
     amp = m.tone_amplitude(time, out, TONE_HZ, t_from, t_to)
@@ -134,6 +156,10 @@ def _tone_gain(folder, path, t_from, t_to):
 
 def post_tone(folder):
     _emit("gain_db", _tone_gain(folder, "tone.txt", 0.015, 0.025))
+    t = _transient(folder, "tone.txt")
+    time = _col(t, "time", "tone.txt").real
+    out = _col(t, "v(out)", "tone.txt").real
+    _emit("phase_deg", m.tone_phase(time, out, TONE_HZ, 0.015, 0.025))
 
 
 def post_cmwin(folder):
@@ -170,7 +196,7 @@ def post_loop_gain(folder):
 
 def post_startup(folder):
     path = "startup.txt"
-    t = _load(folder, path)
+    t = _transient(folder, path)
     time = _col(t, "time", path).real
     t_end = 1.0
     errs = []
@@ -185,11 +211,14 @@ def post_startup(folder):
         vds = _col(t, f"ser{k}", path).real
         _emit(f"ser{k}_vds_mv", m.value_at(time, vds, t_end, log_x=False) * 1e3)
     _emit("gain_db", _tone_gain(folder, path, 1.005, 1.015))
+    for node in STATE_NODES:
+        _emit(f"{node}_v", m.mean_over(time, _col(t, node, path).real, 1.005, 1.015))
 
 
 BENCHES = {
     "ac": post_ac,
     "noise": post_noise,
+    "stack_noise": post_stack_noise,
     "nef": post_nef,
     "cmrr": post_cmrr,
     "settle": post_settle,
@@ -200,6 +229,18 @@ BENCHES = {
     "loop_gain": post_loop_gain,
     "startup": post_startup,
 }
+
+
+def figures(bench, folder):
+    """[(name, value)] of one bench's run folder; PostError when any cannot be made."""
+    if bench not in BENCHES:
+        raise PostError(f"unknown bench {bench!r}")
+    del _FIGURES[:]
+    try:
+        BENCHES[bench](folder)
+    except (m.MeasureError, TableError) as exc:
+        raise PostError(str(exc)) from None
+    return list(_FIGURES)
 
 
 def main(argv=None):
@@ -215,13 +256,12 @@ def main(argv=None):
     if not os.path.isdir(folder):
         print(f"engafe.post: {folder}: no such folder", file=sys.stderr)
         return 2
-    del _FIGURES[:]
     try:
-        BENCHES[argv[0]](folder)
-    except (m.MeasureError, TableError, PostError) as exc:
+        values = figures(argv[0], folder)
+    except PostError as exc:
         print(f"engafe.post {argv[0]}: {exc}", file=sys.stderr)
         return 1
-    for name, value in _FIGURES:
+    for name, value in values:
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -9,7 +9,7 @@
 *   VB       ~0.3 VDD, the buffer's high-pass bias node (one end of its rhigh)
 *   FS FSB   fast-settle: FS = VDD, FSB = VSS for ~15 ms after power-up, then FS = VSS,
 *            FSB = VDD; rail to rail into ~5 pF each
-*   VBN VBNC VBP VBPC  gate levels of the unit cells of docs/blocks.md (0.1 uA each):
+*   VBN VBNC VBP VBPC  gate levels of the unit cells of doc/blocks.md (0.1 uA each):
 *            NMOS sink w=1u l=10u + cascode w=1u l=2u; PMOS source w=2u l=10u + cascode
 *            w=2u l=2u; VBNC ~0.25 V above VBN, VBPC ~0.25 V below VBP (wide-swing)
 *
@@ -30,10 +30,9 @@ XMNRC IBIAS VBNC nr VSS sg13_hv_nmos w=1u l=2u m=10
 * 100 kohm link (a filter on the line) left the whole circuit's operating point
 * unconverged at fast_hot (benches/noise.sp, ac.sp): it is not used.
 XRL   IBIAS VBN VSS rppd w=2u l=1u
-* 2 pF on the pin: with the diode's ~40 kohm a ~80 ns node. With the pin on gate charge
-* and wire alone the whole circuit's transient stalled at node ibias ("timestep too
-* small") at the fast-settle release (powerup.sp, tt) and at the gain stage's reset
-* release after a range change (settle.sp, tt and fast_cold).
+* 2 pF on the pin: with the diode's ~40 kohm a ~80 ns node. The "timestep too small at
+* node ibias" stops once blamed on this pin came from NaN spread from elsewhere: ibias
+* is only the first node that ngspice checks (the trigger's Y, below).
 XCIB  IBIAS VSS cap_cmim w=36u l=36u
 * Off PMOS (gate and source at VDD): its drain junction clamps IBIAS to ~VDD + 0.6 V while
 * the loop below is still dead early in the supply ramp (an ideal bench source would
@@ -138,7 +137,7 @@ XCw7  VB   VSS cparasitic c=100f
 *---- fast-settle: a current timer and a Schmitt trigger ----
 * Timer: one PMOS of the unit's width and 50 times its length on VBP (the same as 50 units
 * in series) gives ~IBIAS/500 (~1.9 nA) into CX (9.6 pF) from zero charge. The pulse lasts
-* until X reaches the Schmitt trigger's upper threshold: 14.6-15.0 ms over the five corners
+* until X reaches the Schmitt trigger's upper threshold: 15.2-15.6 ms over the five corners
 * (bias_fs.sp); C and the threshold's share of VDD move in opposite directions at the slow
 * and fast corners. At DC X sits at VDD and the timer carries no current.
 XMTI  X VBP VDD VDD sg13_hv_pmos w=2u l=500u
@@ -157,10 +156,11 @@ XMSL  sc VBN VSS VSS sg13_hv_nmos w=1u l=10u m=2
 XMS5  sa Y VSS VDD sg13_hv_pmos w=1u l=1u
 XMS6  sb Y VDD VSS sg13_hv_nmos w=0.5u l=1u
 * Y is high while the pulse runs. FSB = not Y, FS = not (not Y). The drivers are long
-* (l = 10 um): into 5 pF their edges take ~0.6-1.5 us (bias_fs.sp, tt), under the 10 us
-* allowed; with 0.5 um drivers (~40 ns edges) the whole circuit's transient stalled at
-* the release ("timestep too small") at some corners, and slower edges also inject less
-* charge through the 18 gate switches.
+* (l = 10 um): into 5 pF FS falls in 0.6-1.1 us and FSB, which follows Y's slow fall,
+* rises in 3.1-3.9 us (bias_fs.sp, five corners), under the 10 us allowed; with 0.5 um
+* drivers (~40 ns edges) the whole circuit's transient stalled at the release ("timestep
+* too small") at some corners, and slower edges also inject less charge through the 18
+* gate switches. In the whole circuit FS carries ~0.5 pF and falls in 50-170 ns.
 XMI1  Z  Y VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMI2  Z  Y VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMF1  FS Z VSS VSS sg13_hv_nmos w=1u l=10u
@@ -171,10 +171,14 @@ XCw9  FS  VSS cparasitic c=200f
 XCw10 FSB VSS cparasitic c=200f
 * wire loads on the trigger's own nodes (~20 um of Metal1 each): without them the
 * regeneration at the trip, through starved fF nodes, stalls the whole circuit's transient
-* at the fast-settle release ("timestep too small" at tt in benches/nodesets/powerup.sp)
+* at the fast-settle release ("timestep too small" at tt in the power-up deck)
 XCw11 sa  VSS cparasitic c=10f
 XCw12 sb  VSS cparasitic c=10f
 XCw13 Y   VSS cparasitic c=50f
 XCw14 Z   VSS cparasitic c=10f
+* Y: 1 pF, so the trip regenerates over 12-15 us instead of ~2 us. On wire and gate load
+* alone (~0.1 pF, held by nA once the PMOS side is off) Newton diverged on the trip's
+* first step at four of the five corners and stopped whole-circuit runs at the release.
+XCY   Y   VSS cap_cmim w=25u l=25u
 
 .ends bias

@@ -3,7 +3,7 @@
 * a first-order high-pass at ~100 Hz that sets the lower band edge in both ranges (F1: the
 * first plan had 1.6 us). A PMOS source follower, its well tied to its source (OUT) so that
 * it has no body effect, biased by 1 uA of PMOS unit sources, drives the bench's 5 pF.
-* Ports (docs/blocks.md): VDD VSS GO OUT VB and the bias lines of the unit current cells.
+* Ports (doc/blocks.md): VDD VSS GO OUT VB and the bias lines of the unit current cells.
 * OUT sits at VB + Vsg ~ 1.0 + 0.65 V at tt. Current at tt: 1.0 uA (budget 1.0).
 
 .subckt buffer VDD VSS GO OUT VB VBN VBNC VBP VBPC

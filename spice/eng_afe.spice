@@ -1,5 +1,5 @@
 * eng_afe: the ENG recording front end, top netlist.
-* Wires the five blocks of docs/blocks.md. eng_afe_core has every connection of the product
+* Wires the five blocks of doc/blocks.md. eng_afe_core has every connection of the product
 * except the loop-break pairs, which it brings out as ports: each CMFB amplifier's output
 * CMOi and its series device's gate SGi (i = 1..3), and the gain stage's output GO and its
 * feedback node FB. eng_afe joins those pairs; the stability benches (loop_cmfb, loop_gain)

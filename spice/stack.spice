@@ -24,7 +24,7 @@
 * Sign of each CMFB: a high output common mode means the NMOS pair conducts too little, so
 * its source must fall: series 1 (PMOS) needs its gate lower, series 2 and 3 (NMOS) higher.
 *
-* Ports (docs/blocks.md):
+* Ports (doc/blocks.md):
 *   VDD VSS      supply
 *   INP INN      inputs (AC-coupled inside)
 *   OUTiP OUTiN  pair i outputs, OUTiP - OUTiN = +A (INP - INN)
@@ -37,45 +37,49 @@
 +             CMO1 CMO2 CMO3 SG1 SG2 SG3 VBN VBNC VBP VBPC
 
 *---------------------------------------------------------------------------------------
-* Input devices: 1600u/4u as 20 fingers of 80u. At 9 uA both types sit in weak inversion
+* Input devices: 1600u/4u as 50 fingers of 32u. At 9 uA both types sit in weak inversion
 * (gm ~260 uS NMOS, ~195 uS PMOS); the area (6400 um2 each) keeps the gate-referred
 * flicker near 10 nV/rtHz at 1 kHz. The INP-side devices drive OUTiN (both pull it down
 * when INP rises), the INN-side devices drive OUTiP.
 *---------------------------------------------------------------------------------------
 * pair 1
-XP1a OUT1N GP1a ITOP ITOP sg13_hv_pmos w=1600u l=4u ng=20
-XP1b OUT1P GP1b ITOP ITOP sg13_hv_pmos w=1600u l=4u ng=20
-XN1a OUT1N GN1a SN1  VSS  sg13_hv_nmos w=1600u l=4u ng=20
-XN1b OUT1P GN1b SN1  VSS  sg13_hv_nmos w=1600u l=4u ng=20
+XP1a OUT1N GP1a ITOP ITOP sg13_hv_pmos w=1600u l=4u ng=50
+XP1b OUT1P GP1b ITOP ITOP sg13_hv_pmos w=1600u l=4u ng=50
+XN1a OUT1N GN1a SN1  VSS  sg13_hv_nmos w=1600u l=4u ng=50
+XN1b OUT1P GN1b SN1  VSS  sg13_hv_nmos w=1600u l=4u ng=50
 * pair 2
-XP2a OUT2N GP2a SP2  SP2  sg13_hv_pmos w=1600u l=4u ng=20
-XP2b OUT2P GP2b SP2  SP2  sg13_hv_pmos w=1600u l=4u ng=20
-XN2a OUT2N GN2a SN2  VSS  sg13_hv_nmos w=1600u l=4u ng=20
-XN2b OUT2P GN2b SN2  VSS  sg13_hv_nmos w=1600u l=4u ng=20
+XP2a OUT2N GP2a SP2  SP2  sg13_hv_pmos w=1600u l=4u ng=50
+XP2b OUT2P GP2b SP2  SP2  sg13_hv_pmos w=1600u l=4u ng=50
+XN2a OUT2N GN2a SN2  VSS  sg13_hv_nmos w=1600u l=4u ng=50
+XN2b OUT2P GN2b SN2  VSS  sg13_hv_nmos w=1600u l=4u ng=50
 * pair 3
-XP3a OUT3N GP3a SP3  SP3  sg13_hv_pmos w=1600u l=4u ng=20
-XP3b OUT3P GP3b SP3  SP3  sg13_hv_pmos w=1600u l=4u ng=20
-XN3a OUT3N GN3a SN3  VSS  sg13_hv_nmos w=1600u l=4u ng=20
-XN3b OUT3P GN3b SN3  VSS  sg13_hv_nmos w=1600u l=4u ng=20
+XP3a OUT3N GP3a SP3  SP3  sg13_hv_pmos w=1600u l=4u ng=50
+XP3b OUT3P GP3b SP3  SP3  sg13_hv_pmos w=1600u l=4u ng=50
+XN3a OUT3N GN3a SN3  VSS  sg13_hv_nmos w=1600u l=4u ng=50
+XN3b OUT3P GN3b SN3  VSS  sg13_hv_nmos w=1600u l=4u ng=50
 
 *---------------------------------------------------------------------------------------
-* Input coupling: 135 pF cap_cmim per gate (300u x 300u at 1.5 fF/um2), top plate at the
-* gate (less plate parasitic there). Each gate carries ~19 pF of its own (Cgs + Cgb and
-* Cgd ~0.46 pF times 1 + A ~22, Miller), so the divider is ~0.87 at tt and stays >= 0.85
-* with the MIM 10 % low (100 pF gave 0.84 at tt, 125 pF 0.849 at fast_cold).
+* Input coupling: 137 pF per gate, 100 units of cap_cmim 30u x 30u (the generator's
+* largest), as drawn. Top plate on INP or INN, bottom plate on the gate: the kit puts its
+* 55 mohm at the top plate, and 100 of them in parallel (1,818 S) on a gate held only by
+* pseudo-resistors left the operating point and the power-up unconverged; the bottom
+* plate's ~1 pF to substrate is under 1 % of the gate node. Each gate carries ~19 pF of
+* its own (Cgs + Cgb and Cgd ~0.46 pF times 1 + A ~22, Miller), so the divider is ~0.87
+* at tt and stays >= 0.85 with the MIM 10 % low (100 pF gave 0.84 at tt, 125 pF 0.849 at
+* fast_cold).
 *---------------------------------------------------------------------------------------
-XCP1a GP1a INP cap_cmim w=300u l=300u
-XCP1b GP1b INN cap_cmim w=300u l=300u
-XCN1a GN1a INP cap_cmim w=300u l=300u
-XCN1b GN1b INN cap_cmim w=300u l=300u
-XCP2a GP2a INP cap_cmim w=300u l=300u
-XCP2b GP2b INN cap_cmim w=300u l=300u
-XCN2a GN2a INP cap_cmim w=300u l=300u
-XCN2b GN2b INN cap_cmim w=300u l=300u
-XCP3a GP3a INP cap_cmim w=300u l=300u
-XCP3b GP3b INN cap_cmim w=300u l=300u
-XCN3a GN3a INP cap_cmim w=300u l=300u
-XCN3b GN3b INN cap_cmim w=300u l=300u
+XCP1a INP GP1a cap_cmim w=30u l=30u m=100
+XCP1b INN GP1b cap_cmim w=30u l=30u m=100
+XCN1a INP GN1a cap_cmim w=30u l=30u m=100
+XCN1b INN GN1b cap_cmim w=30u l=30u m=100
+XCP2a INP GP2a cap_cmim w=30u l=30u m=100
+XCP2b INN GP2b cap_cmim w=30u l=30u m=100
+XCN2a INP GN2a cap_cmim w=30u l=30u m=100
+XCN2b INN GN2b cap_cmim w=30u l=30u m=100
+XCP3a INP GP3a cap_cmim w=30u l=30u m=100
+XCP3b INN GP3b cap_cmim w=30u l=30u m=100
+XCN3a INP GN3a cap_cmim w=30u l=30u m=100
+XCN3b INN GN3b cap_cmim w=30u l=30u m=100
 
 *---------------------------------------------------------------------------------------
 * Gate bias: each gate to its replica level through its own pseudo-resistor (stack_pr,
@@ -123,16 +127,16 @@ XFP3b GP3b FS  LP3 VSS sg13_hv_nmos w=1u l=1u
 *---------------------------------------------------------------------------------------
 * Loads: R_half = 52 kohm rppd (2u x 401u) from each output to Mi: pair gain
 * (gm_p + gm_n) x R_half x divider ~ 445u x 52k x 0.87 ~ 20.
-* Equal 20 pF cap_cmim from each output to VSS slow the output common mode (the CMFB
+* Equal 20 pF cap_cmim (15 units) from each output to VSS slow the output common mode (the CMFB
 * plant is an integrator on this node) so each loop crosses near 100 kHz; the
 * differential pole they set, 1/(2 pi 52k x ~24 pF) ~ 130 kHz, stays > 10 x 4 kHz.
 *---------------------------------------------------------------------------------------
-XCo1a OUT1P VSS cap_cmim w=115.5u l=115.5u
-XCo1b OUT1N VSS cap_cmim w=115.5u l=115.5u
-XCo2a OUT2P VSS cap_cmim w=115.5u l=115.5u
-XCo2b OUT2N VSS cap_cmim w=115.5u l=115.5u
-XCo3a OUT3P VSS cap_cmim w=115.5u l=115.5u
-XCo3b OUT3N VSS cap_cmim w=115.5u l=115.5u
+XCo1a OUT1P VSS cap_cmim w=30u l=30u m=15
+XCo1b OUT1N VSS cap_cmim w=30u l=30u m=15
+XCo2a OUT2P VSS cap_cmim w=30u l=30u m=15
+XCo2b OUT2N VSS cap_cmim w=30u l=30u m=15
+XCo3a OUT3P VSS cap_cmim w=30u l=30u m=15
+XCo3b OUT3N VSS cap_cmim w=30u l=30u m=15
 XRL1p OUT1P M1 VSS rppd w=2u l=401u
 XRL1n OUT1N M1 VSS rppd w=2u l=401u
 XRL2p OUT2P M2 VSS rppd w=2u l=401u
@@ -222,7 +226,7 @@ XA1f  CMO1 DB1 VDD VDD sg13_hv_pmos w=2u l=10u
 XA1g  DC1 DC1 VSS VSS sg13_hv_nmos w=1u l=10u
 XA1h  CMO1 DC1 VSS VSS sg13_hv_nmos w=1u l=10u
 XZ1   CMO1 Z1 VSS rhigh w=0.5u l=169u
-XCZ1  Z1 VSS cap_cmim w=115.5u l=115.5u
+XCZ1  Z1 VSS cap_cmim w=30u l=30u m=15
 
 * CMFB 2: five-device OTA, NMOS input (M2 ~1.3-1.9 V, tail >= 0.5 V), PMOS mirror load,
 * 0.1 uA. Output CMO2 ~2.2 V (series 2 NMOS gate) sits inside its range.
@@ -233,7 +237,7 @@ XA2b  CMO2 R2 T2  VSS sg13_hv_nmos w=20u l=2u
 XA2c  DA2 DA2 VDD VDD sg13_hv_pmos w=2u l=10u
 XA2d  CMO2 DA2 VDD VDD sg13_hv_pmos w=2u l=10u
 XZ2   CMO2 Z2 VSS rhigh w=0.5u l=169u
-XCZ2  Z2 VSS cap_cmim w=115.5u l=115.5u
+XCZ2  Z2 VSS cap_cmim w=30u l=30u m=15
 
 * CMFB 3: symmetric OTA, PMOS input (M3 ~0.65 V, tail ~1.25 V), 0.2 uA. Output CMO3
 * ~1.1 V (series 3 NMOS gate), which may need to rise above the tail when the input
@@ -249,56 +253,8 @@ XA3f  CMO3 DB3 VSS VSS sg13_hv_nmos w=1u l=10u
 XA3g  DC3 DC3 VDD VDD sg13_hv_pmos w=2u l=10u
 XA3h  CMO3 DC3 VDD VDD sg13_hv_pmos w=2u l=10u
 XZ3   CMO3 Z3 VSS rhigh w=0.5u l=169u
-XCZ3  Z3 VSS cap_cmim w=115.5u l=115.5u
+XCZ3  Z3 VSS cap_cmim w=30u l=30u m=15
 
-*---------------------------------------------------------------------------------------
-* Estimated wire loads
-*---------------------------------------------------------------------------------------
-* PMOS-pair well to substrate (2 x 1600u x 4u in one well, ~0.15 fF/um2 with sidewall)
-XCwP1 ITOP VSS cparasitic c=2p
-XCwP2 SP2  VSS cparasitic c=2p
-XCwP3 SP3  VSS cparasitic c=2p
-* source nodes and outputs (long runs across the pair)
-XCwN1 SN1  VSS cparasitic c=0.3p
-XCwN2 SN2  VSS cparasitic c=0.3p
-XCwN3 SN3  VSS cparasitic c=0.3p
-XCo1p OUT1P VSS cparasitic c=0.3p
-XCo1n OUT1N VSS cparasitic c=0.3p
-XCo2p OUT2P VSS cparasitic c=0.3p
-XCo2n OUT2N VSS cparasitic c=0.3p
-XCo3p OUT3P VSS cparasitic c=0.3p
-XCo3n OUT3N VSS cparasitic c=0.3p
-* gate nets (from the capacitor array to the devices)
-XCg1  GP1a VSS cparasitic c=0.2p
-XCg2  GP1b VSS cparasitic c=0.2p
-XCg3  GN1a VSS cparasitic c=0.2p
-XCg4  GN1b VSS cparasitic c=0.2p
-XCg5  GP2a VSS cparasitic c=0.2p
-XCg6  GP2b VSS cparasitic c=0.2p
-XCg7  GN2a VSS cparasitic c=0.2p
-XCg8  GN2b VSS cparasitic c=0.2p
-XCg9  GP3a VSS cparasitic c=0.2p
-XCg10 GP3b VSS cparasitic c=0.2p
-XCg11 GN3a VSS cparasitic c=0.2p
-XCg12 GN3b VSS cparasitic c=0.2p
-* replica level lines (to 4 gates each pair side) and bias lines
-XCl1  LP1 VSS cparasitic c=0.1p
-XCl2  LN1 VSS cparasitic c=0.1p
-XCl3  LP2 VSS cparasitic c=0.1p
-XCl4  LN2 VSS cparasitic c=0.1p
-XCl5  LP3 VSS cparasitic c=0.1p
-XCl6  LN3 VSS cparasitic c=0.1p
-XCb1  VBN  VSS cparasitic c=0.1p
-XCb2  VBNC VSS cparasitic c=0.1p
-XCb3  VBP  VSS cparasitic c=0.1p
-XCb4  VBPC VSS cparasitic c=0.1p
-* CMFB sense and gate lines
-XCm1  M1  VSS cparasitic c=0.05p
-XCm2  M2  VSS cparasitic c=0.05p
-XCm3  M3  VSS cparasitic c=0.05p
-XCs1  CMO1 VSS cparasitic c=0.05p
-XCs2  CMO2 VSS cparasitic c=0.05p
-XCs3  CMO3 VSS cparasitic c=0.05p
 .ends stack
 
 * Pseudo-resistor: one hv PMOS 1u/4u, gate and well at the level side A, drain at the
@@ -312,7 +268,7 @@ XCs3  CMO3 VSS cparasitic c=0.05p
 XM1 B A A A sg13_hv_pmos w=1u l=4u
 .ends stack_pr
 
-* Unit cells of docs/blocks.md (0.1 uA each).
+* Unit cells of doc/blocks.md (0.1 uA each).
 .subckt stack_usink OUT VBN VBNC VSS
 XMN  D   VBN  VSS VSS sg13_hv_nmos w=1u l=10u
 XMNC OUT VBNC D   VSS sg13_hv_nmos w=1u l=2u

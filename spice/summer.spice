@@ -1,14 +1,14 @@
 * summer: the summing stage of eng_afe.
 * Three weak-inversion PMOS differential pairs, one per stacked pair of the input stage,
 * AC-coupled through Cc, whose drain currents add into one pair of PMOS diode loads.
-* Each pair's own gain is w = gm_in/gm_load = (I_S/2)/I_L ~ 0.3 uA/0.55 uA: a ratio of
+* Each pair's own gain is w = gm_in/gm_load = (I_S/2)/I_L ~ 0.3 uA/0.5 uA: a ratio of
 * currents of one device type in weak inversion, so it tracks over corners (n and UT cancel);
-* three pairs give 1.8 with the coupling divider Cc/(Cc + Cgg) ~0.93 included.
-* Ports (docs/blocks.md): VDD VSS, the stack's outputs OUT1P..OUT3N, the summed differential
+* three pairs give 1.98 with the coupling divider Cc/(Cc + Cgg) ~0.93 included.
+* Ports (doc/blocks.md): VDD VSS, the stack's outputs OUT1P..OUT3N, the summed differential
 * output SUMP/SUMN (into the gain stage's 14.5 pF input capacitors), fast-settle FS/FSB,
 * and the bias lines of the unit current cells.
 * Current at tt: 3 x 0.6 uA tails + 0.1 uA gate-level branch = 1.9 uA (budget 2.5).
-* Own gain 1.80 and 52 nV/rtHz at its input at 1 kHz, tt (benches/blocks/summer_ac.sp).
+* Own gain 1.98 and 52 nV/rtHz at its input at 1 kHz, tt (benches/blocks/summer_ac.sp).
 * Signal sense: a rise of OUTiP over OUTiN raises SUMN over SUMP (inverting, per side).
 
 .subckt summer VDD VSS OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N SUMP SUMN FS FSB
@@ -90,17 +90,18 @@ XMi3n SUMP G3N T3 T3 sg13_hv_pmos w=200u l=4u ng=10
 
 * ---- loads: each side collects 3 x 0.3 = 0.9 uA; a long NMOS bleed on VBN (W/L = 0.3,
 * three unit cells' worth, so ~0.3 uA) takes part of it, and the PMOS diode load (source at
-* the output, gate and drain at VSS, well at its source) carries the rest, I_L ~0.55 uA,
-* which sets w = (I_S/2)/I_L; the bleed was trimmed for an own gain of 1.8 with the
-* coupling divider included (benches/blocks/summer_ac.sp). The load (200u/10u) stays in weak
+* the output, gate and drain at VSS, well at its source) carries the rest, I_L ~0.5 uA,
+* which sets w = (I_S/2)/I_L; the bleed is trimmed for an own gain of 1.98 with the
+* coupling divider included (benches/blocks/summer_ac.sp), which puts the whole chain at
+* ~80.2 dB at tt with the stack extracted (9u/30u, 1.80, left fast_hot 0.06 dB inside). The load (200u/10u) stays in weak
 * inversion like the input devices, so both share one slope factor, and its 2000 um2 keep
-* its flicker low. The bleed is one 9u/30u device, not unit cells: four 1u/10u units
+* its flicker low. The bleed is one 10.4u/30u device, not unit cells: four 1u/10u units
 * were the largest flicker source of the stage (their 40 um2), and it has no cascode: the
 * outputs sit only ~0.6 V above VSS, under a cascode's 0.45 V of compliance plus margin.
 XMlp SUMP VSS VSS SUMP sg13_hv_pmos w=200u l=10u ng=4
 XMln SUMN VSS VSS SUMN sg13_hv_pmos w=200u l=10u ng=4
-XMbp SUMP VBN VSS VSS sg13_hv_nmos w=9u l=30u
-XMbn SUMN VBN VSS VSS sg13_hv_nmos w=9u l=30u
+XMbp SUMP VBN VSS VSS sg13_hv_nmos w=10.4u l=30u
+XMbn SUMN VBN VSS VSS sg13_hv_nmos w=10.4u l=30u
 XCwsp SUMP VSS cparasitic c=50f
 XCwsn SUMN VSS cparasitic c=50f
 .ends summer

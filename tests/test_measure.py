@@ -164,6 +164,39 @@ def test_tone_amplitude_known_sine():
     assert m.tone_amplitude(t, 0.5 * v, 1000.0, 0.015, 0.025) == pytest.approx(0.1, rel=1e-3)
 
 
+def test_tone_phase_known_sine_and_its_inverse():
+    t = np.linspace(0, 0.03, 30001)
+    v = 1.6 + 0.2 * np.sin(2 * math.pi * 1000 * t + 0.3) + 0.5 * t
+    phi = math.degrees(0.3)
+    assert m.tone_phase(t, v, 1000.0, 0.015, 0.025) == pytest.approx(phi, abs=0.05)
+    assert m.tone_phase(t, 3.2 - v, 1000.0, 0.015, 0.025) == pytest.approx(180 + phi, abs=0.05)
+    lag = np.sin(2 * math.pi * 1000 * t - math.radians(20))
+    assert m.tone_phase(t, lag, 1000.0, 0.015, 0.025) == pytest.approx(340.0, abs=0.05)
+
+
+def test_tone_phase_of_silence_fails():
+    t = np.linspace(0, 0.03, 30001)
+    with pytest.raises(m.MeasureError):
+        m.tone_phase(t, np.full_like(t, 1.65), 1000.0, 0.015, 0.025)
+
+
+def test_mean_over_a_window_of_whole_periods():
+    t = np.linspace(0, 0.03, 30001)
+    v = 1.65 + 0.2 * np.sin(2 * math.pi * 1000 * t)
+    assert m.mean_over(t, v, 0.005, 0.015) == pytest.approx(1.65, abs=1e-6)
+    ramp = 2.0 * t
+    assert m.mean_over(t, ramp, 0.01, 0.02) == pytest.approx(0.03, rel=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.mean_over(t, v, 0.02, 0.04)
+
+
+def test_repeated_time_stamps_keep_their_last_row_and_backward_time_fails():
+    t = np.array([0.0, 1.0, 2.0, 2.0, 2.0, 3.0])
+    assert list(m.increasing_rows(t)) == [True, True, False, False, True, True]
+    with pytest.raises(m.MeasureError):
+        m.increasing_rows(np.array([0.0, 2.0, 1.0, 3.0]))
+
+
 def test_settling_distance_of_a_decay():
     t = np.linspace(0, 0.25, 25001)
     v = 1.65 + 0.03 * np.exp(-t / 0.02)
@@ -237,8 +270,12 @@ def test_post_ac_reads_complex_columns(tmp_path, capsys):
         h = _bandpass(f, 100.0, 6000.0, gain=g)
         _write_table(tmp_path / f"ac_{rng}.txt", ["frequency", "v(out)", "v(out)"],
                      [f, h.real, h.imag])
+    _write_table(tmp_path / "ac_op.txt", ["itop", "sn1", "sp2", "sn2", "sp3", "sn3", "go"],
+                 [np.array([v]) for v in (2.85, 1.93, 1.83, 1.17, 1.07, 0.3, 1.65)])
     assert post.main(["ac", str(tmp_path)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["op_sn3_v"]) == pytest.approx(0.3)
+    assert float(out["op_go_v"]) == pytest.approx(1.65)
     lo, hi = _exact_edges(100.0, 6000.0)
     assert float(out["flo_high_hz"]) == pytest.approx(lo, rel=3e-3)
     assert float(out["fhi_low_hz"]) == pytest.approx(hi, rel=3e-3)

@@ -1,6 +1,6 @@
 * biasstub: an ideal stand-in for spice/bias.spice, for the design-aid block benches only.
 * It is not part of the IP (ideal sources are allowed in a bench, never in a block).
-* Unit devices as in docs/blocks.md: NMOS sink w=1u l=10u (cascode w=1u l=2u),
+* Unit devices as in doc/blocks.md: NMOS sink w=1u l=10u (cascode w=1u l=2u),
 * PMOS source w=2u l=10u (cascode w=2u l=2u), 0.1 uA each.
 * VBNC and VBPC sit 0.25 V beyond the mirror gates (a wide-swing cascode bias), so a
 * unit source keeps about 0.25 V across its mirror device.

@@ -2,7 +2,7 @@
 * input capacitors (to the OTA's virtual grounds, AC ground here). All three inputs get
 * the same differential signal, as from three matched stacked pairs.
 * Prints: levels, supply current, gain from all three at 1 kHz (plan:
-* 1.8), the upper -3 dB point (the lower one, < 1 mHz, is out of the sweep),
+* 1.98), the upper -3 dB point (the lower one, < 1 mHz, is out of the sweep),
 * and the input-referred noise at 1 kHz.
 .lib corners.lib tt
 .include biasstub.spice
@@ -41,7 +41,7 @@ let gdb=db(g)
 meas ac gmax max gdb
 let lvl=gmax-3.0103
 meas ac fhi when gdb=lvl fall=last
-echo "gain_all_1k = $&gain1k   (plan 1.8)"
+echo "gain_all_1k = $&gain1k   (plan 1.98)"
 noise v(sumn,sump) Vd dec 1 1k 1k 1
 setplot noise1
 let en=inoise_spectrum*1e9

@@ -6,7 +6,10 @@
 * The source resistors make noise unless the deck sets srcnoise=0 (the NEF bench).
 .param srcnoise=1
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 1u
+* IBIAS: 1 uA from VDD with a real source's compliance to its own supply (a mirror's
+* output cannot rise above VDD); an ideal source lifts the pin onto the clamp junction at
+* VDD + 0.6 V while the bias loop is still dead early in a supply ramp
+Bibias vdd ibias i = 1u*(1 - exp(-max(v(vdd) - v(ibias), 0)/50m))
 Ep inp_s cm dd 0 0.5
 En inn_s cm dd 0 -0.5
 Rsp inp_s inp 200 noisy={srcnoise}

@@ -1,0 +1,342 @@
+# ---------------------------------------------------------------------------------------
+# bench.py  a whole-circuit bench from its own power-up
+# ---------------------------------------------------------------------------------------
+"""python3 -m engafe.bench NAME: one run of benches/NAME.sp, started from its own power-up.
+
+signoff runs this once for each corner and mismatch sample, with SIGNOFF_HEADER (models,
+corner, seed) and SIGNOFF_NETLIST (the blocks, the stack extracted where it is drawn) set.
+The run first powers the whole circuit up from zero charge (benches/powerup.sp) on that
+very header and netlist, takes the block-level node voltages at its end as Newton's first
+guess (start.inc in the run folder), then runs the bench's deck and its post script.
+Every failure (an ngspice error, a power-up that stops early or leaves fast-settle on, an
+operating point that falls back to a transient one, a figure that cannot be made) ends
+the run with exit status 1 and no figure.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+from engafe import post
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+POWERUP = os.path.join(ROOT, "benches", "powerup.sp")
+POWERUP_MIN_S = 14e-3
+BLOCKS = ("stack", "summer", "gain", "buffer", "bias")
+NGSPICE_LIMIT_S = 3600
+FIRST_STEP = "10u"
+RETRY_STEP = "2u"
+STARTUP_GUIDES = ("10u", "2u")
+TRAN_LINE = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)" + FIRST_STEP + r"\s+uic\s*$", re.MULTILINE)
+
+# The stability benches break a loop inside a wrapper (benches/include/open.spice), whose
+# nets the power-up does not have: each takes the start value of the net it splits.
+# the gain stage's range logic and the switched capacitor's far plate: their levels
+# follow RANGE, and the power-up runs in high range while some analyses are in low range
+GAIN_LOGIC = {"ra", "rb", "rd", "rdn", "rdb", "drs", "dra", "drb", "p", "s", "sb", "na",
+              "nb", "g", "fsd", "fdn", "fdb", "dfs", "dfa", "dfb"}
+
+# The fast-settle timer X and its Schmitt trigger (Y, Z and the inner nodes sa, sb, sc)
+# are held by nA to pA near-off devices at DC. Whether Newton converges from the power-up's
+# values there or without them is numerical luck that differs from run to run (tone at
+# slow_hot converged only without sa, sb, sc; ac at fast_hot only with Y and Z): each run
+# tries these sets of dropped bias nodes in turn, all other start values the same; the
+# last drops every node of the bias block (a cmrr sample at slow_hot needed it).
+TRIGGER_DROPS = ((), ("sa", "sb", "sc"), ("x", "sa", "sb", "sc"), ("x", "y", "z", "sa", "sb", "sc"),
+                 ("*",))
+
+ALIASES = {
+    "loop_gain": {"xdut.god": "xdut.go", "a": "xdut.go", "b": "xdut.go"},
+    "loop_cmfb": {"xdut.god": "xdut.go", "go": "xdut.go",
+                  "a1": "xdut.cm1", "b1": "xdut.cm1", "a2": "xdut.cm2", "b2": "xdut.cm2",
+                  "a3": "xdut.cm3", "b3": "xdut.cm3"},
+}
+
+# ngspice log lines that void a run
+FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"transient op started|no such vector|singular matrix", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A run that cannot give its bench's figures."""
+
+
+# ---- environment ----------------------------------------------------------------------
+
+def environment():
+    env = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(key)
+        if not value:
+            raise BenchError(f"{key} is not set: run this through signoff (signoff sim or run)")
+        env[key] = value
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[key]):
+            raise BenchError(f"{key}: {env[key]}: no such file")
+    if not os.path.isdir(env["SIGNOFF_DIR"]):
+        raise BenchError(f"SIGNOFF_DIR: {env['SIGNOFF_DIR']}: no such folder")
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    if not os.path.isdir(osdi):
+        raise BenchError(f"no IHP SG13G2 kit under PDK_ROOT ({pdk})")
+    env["OSDI"] = osdi
+    return env
+
+
+def write_spiceinit(folder, osdi):
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi '{os.path.join(osdi, name)}'")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+# ---- decks ----------------------------------------------------------------------------
+
+def defined_subcircuits(netlist):
+    names = set()
+    with open(netlist) as fh:
+        for line in fh:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].lower() == ".subckt":
+                names.add(parts[1].lower())
+    return names
+
+
+def compose(deck_path, env, out_path, extra=()):
+    """The deck with the run's header and netlist after its title line.
+
+    A block that the netlist does not hold (a configuration that lists the stack alone)
+    comes from its schematic in spice/."""
+    if not os.path.isfile(deck_path):
+        raise BenchError(f"{deck_path}: no such deck")
+    with open(deck_path) as fh:
+        lines = fh.read().split("\n")
+    if not lines or not lines[0].strip():
+        raise BenchError(f"{deck_path}: no title line")
+    body = [lines[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    held = defined_subcircuits(env["SIGNOFF_NETLIST"])
+    for block in BLOCKS:
+        if block not in held:
+            body.append(f".include {os.path.join(ROOT, 'spice', block + '.spice')}")
+    body += list(extra)
+    body += lines[1:]
+    with open(out_path, "w") as fh:
+        fh.write("\n".join(body))
+
+
+def check_log(log_path, what):
+    with open(log_path, errors="replace") as fh:
+        for line in fh:
+            if FATAL.search(line):
+                raise BenchError(f"{what}: ngspice: {line.strip()} (see {log_path})")
+
+
+def run_ngspice(folder, deck, log_name, what):
+    log_path = os.path.join(folder, log_name)
+    with open(log_path, "w") as log:
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=NGSPICE_LIMIT_S, check=False)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{what}: ngspice ran past {NGSPICE_LIMIT_S} s") from None
+    if proc.returncode != 0:
+        raise BenchError(f"{what}: ngspice exited with {proc.returncode} (see {log_path})")
+    check_log(log_path, what)
+    return log_path
+
+
+# ---- start values ---------------------------------------------------------------------
+
+def read_ascii_raw(path):
+    """(names, last point's values) of an ngspice ASCII raw file."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no raw file (did ngspice run?)")
+    with open(path, encoding="ascii", errors="replace") as fh:
+        lines = fh.read().split("\n")
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points")).split(":")[1])
+        iv = lines.index("Variables:")
+        idat = lines.index("Values:")
+        names = [lines[iv + 1 + k].split()[1] for k in range(nvar)]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ngspice ASCII raw file") from None
+    tokens = " ".join(lines[idat + 1:]).split()
+    if npts < 1 or len(tokens) != npts * (nvar + 1):
+        raise BenchError(f"{path}: {len(tokens)} values, expected {npts * (nvar + 1)}")
+    last = tokens[(npts - 1) * (nvar + 1) + 1:npts * (nvar + 1)]
+    try:
+        return names, [float(x) for x in last]
+    except ValueError:
+        raise BenchError(f"{path}: non-numeric value in the last point") from None
+
+
+def block_node(name):
+    """The node of a v(...) name if it is a net of the IP's own netlists, else None.
+
+    Kept: xdut.NET, xdut.xcore.NET and xdut.xcore.BLOCK.NET. A deeper name is a node
+    inside a device (a kit subcircuit's internal node) or inside a cell that extraction
+    flattens, and is dropped, as are the gain stage's range logic nodes.
+    """
+    if not (name.startswith("v(xdut.") and name.endswith(")")) or "#" in name:
+        return None
+    node = name[2:-1]
+    parts = node.split(".")
+    if len(parts) == 2:
+        return node
+    if len(parts) == 3 and parts[1] == "xcore":
+        return node
+    if len(parts) == 4 and parts[1] == "xcore" and parts[2].startswith("x"):
+        if parts[2] == "xgain" and parts[3] in GAIN_LOGIC:
+            return None
+        return node
+    return None
+
+
+def start_values(raw_path, vdd, aliases=None, drop=()):
+    names, values = read_ascii_raw(raw_path)
+    table = dict(zip(names, values))
+    t_end = table.get("time")
+    if t_end is None or t_end < POWERUP_MIN_S:
+        raise BenchError(f"power-up stopped at {t_end} s, before {POWERUP_MIN_S} s")
+    fs = table.get("v(xdut.xcore.fs)")
+    if fs is None or fs > 0.1 * vdd:
+        raise BenchError(f"fast-settle has not ended at the power-up's end (FS = {fs} V)")
+    start = {}
+    for name, value in zip(names, values):
+        node = block_node(name)
+        if node is None:
+            continue
+        if node.startswith("xdut.xcore.xbias.") and ("*" in drop or node[17:] in drop):
+            continue
+        start[node] = value
+    if not start:
+        raise BenchError(f"{raw_path}: no node of the IP")
+    for alias, node in (aliases or {}).items():
+        if node not in start:
+            raise BenchError(f"{raw_path}: no node {node} for the bench's net {alias}")
+        start[alias] = start[node]
+    return [f".nodeset v({node})={value:.6g}" for node, value in start.items()]
+
+
+def vdd_of(header):
+    with open(header) as fh:
+        for line in fh:
+            hit = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", line, re.IGNORECASE)
+            if hit:
+                return float(hit.group(1))
+    raise BenchError(f"{header}: no .param vdd")
+
+
+# ---- power-up ------------------------------------------------------------------------
+
+def power_up(env, folder):
+    """Run the power-up; once more with the smaller step if Newton collapses.
+
+    PSP103 as compiled for ngspice has no voltage limiting, and on a long step through a
+    regenerative edge (the Schmitt trigger's trip, a CMFB loop slewing) Newton can leave
+    for tens of volts and the run stops with "timestep too small". The retry holds the
+    step to RETRY_STEP throughout, which costs about three times the time points."""
+    raw = os.path.join(folder, "powerup.raw")
+    first = os.path.join(folder, "powerup.sp")
+    compose(POWERUP, env, first)
+    with open(first) as fh:
+        deck = fh.read()
+    if not TRAN_LINE.search(deck):
+        raise BenchError(f"{POWERUP}: no 'tran ... {FIRST_STEP} uic' line")
+    for k, step in enumerate((FIRST_STEP, RETRY_STEP)):
+        name = "powerup.sp" if k == 0 else "powerup_retry.sp"
+        with open(os.path.join(folder, name), "w") as fh:
+            fh.write(TRAN_LINE.sub(lambda hit: hit.group(1) + step + " uic", deck))
+        if os.path.exists(raw):
+            os.remove(raw)
+        log = os.path.join(folder, name.replace(".sp", ".log"))
+        try:
+            run_ngspice(folder, name, os.path.basename(log), "power-up")
+            return raw
+        except BenchError:
+            with open(log, errors="replace") as fh:
+                collapsed = "timestep too small" in fh.read().lower()
+            if k == 1 or not collapsed:
+                raise
+    raise BenchError("power-up: no run finished")
+
+
+# ---- one run --------------------------------------------------------------------------
+
+def run_startup(env, folder):
+    """The start-up bench: no aid and no start values, from zero charge; once more with
+    the finer guide through the releases if Newton collapses there."""
+    deck = os.path.join(ROOT, "benches", "startup.sp")
+    for k, guide in enumerate(STARTUP_GUIDES):
+        compose(deck, env, os.path.join(folder, "run.sp"), [f".param guide={guide}"])
+        try:
+            run_ngspice(folder, "run.sp", "run.log", "startup")
+        except BenchError:
+            with open(os.path.join(folder, "run.log"), errors="replace") as fh:
+                collapsed = "timestep too small" in fh.read().lower()
+            if k + 1 == len(STARTUP_GUIDES) or not collapsed:
+                raise
+            os.replace(os.path.join(folder, "run.log"), os.path.join(folder, f"run_{guide}.log"))
+            continue
+        return post.figures("startup", folder) + [("guide_us", float(guide.rstrip("u")))]
+    raise BenchError("startup: no run finished")
+
+
+def run(name):
+    if name not in post.BENCHES:
+        raise BenchError(f"unknown bench {name!r} (known: {', '.join(post.BENCHES)})")
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    write_spiceinit(folder, env["OSDI"])
+    if name == "startup":
+        return run_startup(env, folder)
+
+    raw = power_up(env, folder)
+    vdd = vdd_of(env["SIGNOFF_HEADER"])
+    compose(os.path.join(ROOT, "benches", f"{name}.sp"), env, os.path.join(folder, "run.sp"))
+    for k, drop in enumerate(TRIGGER_DROPS):
+        lines = start_values(raw, vdd, ALIASES.get(name), drop)
+        with open(os.path.join(folder, "start.inc"), "w") as fh:
+            fh.write("* start values from this run's own power-up (engafe/bench.py), set "
+                     f"{k + 1} of {len(TRIGGER_DROPS)}, bias nodes dropped: "
+                     f"{', '.join(drop).replace('*', 'all') or 'none'}\n")
+            fh.write("\n".join(lines) + "\n")
+        try:
+            run_ngspice(folder, "run.sp", "run.log", name)
+        except BenchError:
+            if k + 1 == len(TRIGGER_DROPS) or not fell_back(os.path.join(folder, "run.log")):
+                raise
+            continue
+        return post.figures(name, folder) + [("start_set", float(k + 1))]
+    raise BenchError(f"{name}: no start set gave an operating point")
+
+
+def fell_back(log_path):
+    """True when ngspice's operating point fell back to a transient one."""
+    with open(log_path, errors="replace") as fh:
+        return "transient op started" in fh.read().lower()
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(f"usage: python3 -m engafe.bench {{{','.join(post.BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[0])
+    except (BenchError, post.PostError) as exc:
+        print(f"engafe.bench {argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    for key, value in figures:
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

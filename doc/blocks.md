@@ -77,7 +77,7 @@ of its own span (two equal rhigh between S_Pi and S_Ni). Level plan at 3.0 V, ss
 
     .subckt summer VDD VSS OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N SUMP SUMN FS FSB VBN VBNC VBP VBPC
 
-Own gain 1.8 (0.6 per pair, a current ratio). Coupling capacitors Cc inside. Loaded by the
+Own gain 1.98 (0.66 per pair, a current ratio). Coupling capacitors Cc inside. Loaded by the
 gain stage's input capacitors Cin3 (14.5 pF on each of SUMP and SUMN).
 
 ## gain (`spice/gain.spice`)
