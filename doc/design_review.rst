@@ -51,7 +51,7 @@ unmeasured or a check cannot see the fault, low means documentation only.
      - high
      - Power-on fast-settle in bias ties every coupled gate to its level for ~15 ms.
      - Rows startup and startup_gain at five corners (benches/startup.sp, unaided ramp).
-     - see R5
+     - closed
    * - F4
      - The noise budget was under-counted (about 10.5 nV/rtHz at 70 C).
      - high
@@ -92,7 +92,7 @@ unmeasured or a check cannot see the fault, low means documentation only.
      - high
      - FS, FS delayed and a pulse after each RANGE edge reset the gain stage.
      - Row startup_gain at five corners.
-     - see R5
+     - closed
    * - R2
      - Pair 3's series device could not absorb a -150 mV input common mode.
      - high
@@ -120,8 +120,9 @@ unmeasured or a check cannot see the fault, low means documentation only.
        its own circuit up (its corner, supply, temperature, sample and netlist) and takes
        block-level start values from it; no start value names a device-internal node.
      - Rows cmrr (100 runs), pm_gain_high and pm_gain_low at five corners, startup and
-       startup_gain at slow_cold; tests/test_bench.py.
-     - see signoff/pending
+       startup_gain at slow_cold, all with a value; tests/test_bench.py; the aided state
+       against the start-up's in doc/design-notes.md.
+     - closed
    * - R6
      - Under a layout fault only nets labelled in the top cell survive; aids and probes
        named 18-48 stack nets, so runs would crash instead of failing a check.
@@ -148,7 +149,9 @@ unmeasured or a check cannot see the fault, low means documentation only.
    * - R9
      - The CI budget assumed eight cores.
      - medium
-     - Budget in core-minutes; one extracted cmrr run and one startup run measured.
+     - Budget in core-minutes; one extracted cmrr run (~35 s: power-up ~19 s, deck ~15 s)
+       and one extracted startup run (~4.7 min at slow_cold) measured; the merged
+       extraction keeps the whole run at ~121 core-minutes (signoff run of 20:40).
      - README states the last CI run's time and core count.
      - closed
    * - R10

@@ -47,7 +47,49 @@ project's row out_inverting).
 
 ## 3. Results
 
-@RESULTS@
+Every figure below is from one run: `.ci/run` in a fresh clone of commit a8e2340 with an
+empty HOME on 2026-12-23, 8 cores, 27.5 minutes in all (138 core-minutes: on two cores
+about 70 minutes, inside CI's 120), whose `signoff run signoff/eng_afe.toml` gave SIGNOFF
+OPEN (not signed off; only model_noise, which has no model yet, is open). The circuit
+has not changed since. The stack_noise_1k row is from `signoff run signoff/stack.toml
+--only spec`, after that configuration took the whole circuit's simulator options (in
+that CI run, without them, its power-up stalled at fast_cold and its operating point
+failed at fast_hot). "Worst" is the worst of the five
+corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or of the 100 mismatch runs for
+cmrr. Source: every row is simulated on transistors with the stack's extracted layout
+and the other four blocks as schematics (signoff's table calls this "met on the
+schematic", since not every block is drawn).
+
+| row | limit | tt | worst (corner) | state |
+|---|---|---|---|---|
+| noise_1k | <= 10 nV/rtHz | 7.73 | 8.98 (fast_hot) | met |
+| noise_int | <= 0.9 uVrms | 0.457 | 0.536 (fast_hot) | met |
+| gain_high | 77-83 dB | 80.22 | 77.92 (fast_hot), 81.91 (slow_cold) | met |
+| gain_low | 57-63 dB | 60.40 | 58.13 (fast_hot), 62.07 (slow_cold) | met |
+| flo_high / flo_low | 20-200 Hz | 84.2 / 86.9 | 58.3 / 59.9 (slow_cold), 134.5 / 140.4 (fast_hot) | met |
+| fhi_high / fhi_low | >= 4 kHz | 7013 / 42233 | 5446 / 33150 (slow_hot) | met |
+| cmrr (20 seeds at each corner) | >= 60 dB | - | 71.46 (fast_hot sample 10); all 100 runs 71.5-76.3 | met |
+| settle_to_low / to_high | <= 10 mV | 0.0021 / 0.021 | 0.0034 (fast_hot) / 0.030 (fast_cold) | met |
+| isupply (tt only) | <= 30 uA | 26.21 | - | met |
+| function_tt / function | 77-83 dB | 80.22 | 77.92 (fast_hot) | met |
+| pm_cmfb1 / 2 / 3 | >= 45 deg | 58.8 / 72.4 / 63.1 | 48.7 (slow_cold) / 64.0 / 59.2 (fast_hot) | met |
+| pm_gain_high / low | >= 45 deg | 93.0 / 108.6 | 92.8 / 104.5 (fast_cold) | met |
+| startup | <= 50 mV | 1.03 | 2.77 (fast_hot) | met |
+| model_noise | <= 15 % | - | - | open: the model is not built |
+| nef (stretch, tt) | <= 1.5 | 1.37 | - | met |
+| noise_1k_stretch (tt) | <= 7 nV/rtHz | 7.73 | - | missed by 0.73 (stretch, gates nothing) |
+| stack_noise_1k (stack alone) | <= 10 nV/rtHz | 7.12 | 7.98 (slow_hot) | met |
+| startup_gain (own) | 77-83 dB | 80.17 | 77.92 (fast_hot) | met |
+| gain_cm_minus / plus (own) | 77-83 dB | 80.19 / 80.25 | 77.88 / 77.95 (fast_hot) | met |
+| go_linear_to_low / high (own) | <= 0.8 V | 0.0014 / 0.0083 | 0.0019 / 0.0096 (fast_cold) | met |
+| out_inverting (own) | 90-270 deg | 175.8 | 172.4 (slow_hot) | met |
+
+The drawn stack is 1762.7 x 1072 um, 1,890,700 um2 (signoff's stack.area_um2) against
+the ~1.7 mm2 planned before routing; the capacitor field with its dummy ring takes 1.60
+mm2 of it. Its DRC finds one item, MIM.gR: 1,353,600 um2 of MIM against the kit's
+recommended 174,800 um2 per chip (design review R8, listed in signoff/pending). LVS
+matches. Both planted faults (tests/faults/) are reported caught: the layout fault by
+LVS, the circuit fault by gain_low.
 
 ## 4. Sign-off
 

@@ -198,6 +198,11 @@ flattens. What it took:
   attoseconds at an edge (startup at tt, 17.02 ms), and the measurements refused the
   record as not increasing. Fix: the post scripts keep the last row of a repeated time
   stamp; time that goes back still fails.
+- **stack_noise gave no value at fast_cold and fast_hot in the first CI run**: the stack's
+  own configuration had no [spice] options, so its power-up ran with ngspice's default
+  trapezoidal method and reltol (a stall at 0.4 ms, and an operating point that fell
+  back). Fix: signoff/stack.toml takes the whole circuit's options (gear, reltol 1e-4,
+  trtol 1); all five corners then give values (6.57-7.98 nV/rtHz).
 - **The IBIAS bench source** is now a current source with compliance to VDD (it falls to
   zero as the pin nears VDD, as a mirror's output must); an ideal source had lifted the
   pin onto the clamp junction at VDD + 0.6 V while the bias loop was still dead.
