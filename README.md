@@ -54,7 +54,10 @@ OPEN (not signed off; only model_noise, which has no model yet, is open). The ci
 has not changed since. The stack_noise_1k row is from `signoff run signoff/stack.toml
 --only spec`, after that configuration took the whole circuit's simulator options (in
 that CI run, without them, its power-up stalled at fast_cold and its operating point
-failed at fast_hot). "Worst" is the worst of the five
+failed at fast_hot). The last CI run, of commit 5617a9b (8 cores, 23 minutes, 134
+core-minutes), was green: SIGNOFF OPEN for both configurations, every figure of the table
+repeated but the settle rows, which moved by under 1 uV (settle_to_low 0.0026 mV at tt,
+settle_to_high 0.0287 mV at fast_cold), and stack_noise_1k at every corner as above. "Worst" is the worst of the five
 corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or of the 100 mismatch runs for
 cmrr. Source: every row is simulated on transistors with the stack's extracted layout
 and the other four blocks as schematics (signoff's table calls this "met on the
