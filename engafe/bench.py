@@ -260,9 +260,7 @@ def power_up(env, folder):
             run_ngspice(folder, name, os.path.basename(log), "power-up")
             return raw
         except BenchError:
-            with open(log, errors="replace") as fh:
-                collapsed = "timestep too small" in fh.read().lower()
-            if k == 1 or not collapsed:
+            if k == 1 or not log_says(log, "timestep too small"):
                 raise
     raise BenchError("power-up: no run finished")
 
@@ -278,8 +276,7 @@ def run_startup(env, folder):
         try:
             run_ngspice(folder, "run.sp", "run.log", "startup")
         except BenchError:
-            with open(os.path.join(folder, "run.log"), errors="replace") as fh:
-                collapsed = "timestep too small" in fh.read().lower()
+            collapsed = log_says(os.path.join(folder, "run.log"), "timestep too small")
             if k + 1 == len(STARTUP_GUIDES) or not collapsed:
                 raise
             os.replace(os.path.join(folder, "run.log"), os.path.join(folder, f"run_{guide}.log"))
@@ -310,17 +307,19 @@ def run(name):
         try:
             run_ngspice(folder, "run.sp", "run.log", name)
         except BenchError:
-            if k + 1 == len(TRIGGER_DROPS) or not fell_back(os.path.join(folder, "run.log")):
+            if k + 1 == len(TRIGGER_DROPS) or not log_says(os.path.join(folder, "run.log"), "transient op started"):
                 raise
             continue
         return post.figures(name, folder) + [("start_set", float(k + 1))]
     raise BenchError(f"{name}: no start set gave an operating point")
 
 
-def fell_back(log_path):
-    """True when ngspice's operating point fell back to a transient one."""
+def log_says(log_path, text):
+    """True when an ngspice log holds text (case ignored): "timestep too small" for a
+    transient that collapsed, "transient op started" for an operating point that fell
+    back to a transient one."""
     with open(log_path, errors="replace") as fh:
-        return "transient op started" in fh.read().lower()
+        return text in fh.read().lower()
 
 
 def main(argv=None):

@@ -133,15 +133,7 @@ def post_isupply(folder):
     t = _transient(folder, "isupply.txt")
     time = _col(t, "time", "isupply.txt").real
     idd = _col(t, "idd", "isupply.txt").real
-    t0, t1 = 1e-3, time[-1]
-    if t1 <= t0:
-        raise PostError("isupply.txt: the record ends before 1 ms")
-    sel = time >= t0
-    ts, ys = time[sel], idd[sel]
-    if ts.size < 2:
-        raise PostError("isupply.txt: fewer than two samples after 1 ms")
-    avg = float(np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (ts[-1] - ts[0]))
-    _emit("idd_ua", avg * 1e6)
+    _emit("idd_ua", m.mean_over(time, idd, 1e-3, time[-1]) * 1e6)
 
 
 def _tone_gain(folder, path, t_from, t_to):
