@@ -1,28 +1,33 @@
 eng_afe loop_gain: phase margin of the gain stage's loop, high and low range (Tian)
-* eng_afe_open_gain: the gain stage's output GO (node a) and feedback node FB (node b)
-* apart: a zero-volt source Vi (v(b) - v(a)) and a current source Ii into b; the three
-* CMFB loops closed. In each range one AC run with Vi ac 1 and one with Ii ac 1. Writes
-* loop_gain_high_v.txt, loop_gain_high_i.txt and the same for low (vb = v(b), ivi = i(Vi));
-* engafe.post loop_gain prints pm_high_deg, fc_high_hz, pm_low_deg and fc_low_hz.
+* ---------------------------------------------------------------------------------------
+* loop_gain.sp  return ratio of the gain stage's loop by Tian's method
+* ---------------------------------------------------------------------------------------
 .include spice/eng_afe.spice
 .include benches/include/drive.spice
 .include benches/include/open.spice
 .include benches/include/dcaid.spice
 .include benches/include/aid_ac.spice
 .include benches/include/nodeset.spice
-Vd dd 0 dc 0
-Vcm cm 0 dc 0
+Vd   dd 0 dc 0
+Vcm  cm 0 dc 0
 Vrng rng_s 0 dc {vdd}
+
+* the gain stage's output GO (a) and feedback node FB (b) apart, the CMFB loops closed
 Xdut vdd 0 inp inn out range ibias a b eng_afe_open_gain
-Vi b a dc 0 ac 0
-Ii 0 b dc 0 ac 0
-* Each analysis after the first is preceded by an op: after an AC analysis ngspice's
-* next operating point could start from the AC solution, and Newton then failed
-* (loop_gain at fast_cold, second injection).
+
+* Vi gives v(b) - v(a) and Ii injects into b
+Vi   b a dc 0 ac 0
+Ii   0 b dc 0 ac 0
+
+* An op precedes each later analysis: after an AC analysis ngspice's next operating point
+* could start from the AC solution, and Newton then failed (loop_gain at fast_cold,
+* second injection).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* high range
 alter vi ac=1
 ac dec 20 1 100meg
 let vb=v(b)
@@ -35,6 +40,8 @@ ac dec 20 1 100meg
 let vb=v(b)
 let ivi=i(vi)
 wrdata loop_gain_high_i.txt vb ivi
+
+* low range
 alter ii ac=0
 alter vrng dc=0
 alter vi ac=1

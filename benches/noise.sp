@@ -1,16 +1,18 @@
 eng_afe noise: input-referred noise density and its 200 Hz-4 kHz integral, high range
-* .noise from the operating point, referred to the differential source Vd, with the two
-* 200 ohm source resistors making noise. Writes noise.txt (inoise_spectrum, V/rtHz);
-* engafe.post noise prints in_1k_nv and in_int_uv.
+* ---------------------------------------------------------------------------------------
+* noise.sp  input-referred noise, source resistors included
+* ---------------------------------------------------------------------------------------
 .include spice/eng_afe.spice
 .include benches/include/drive.spice
 .include benches/include/dcaid.spice
 .include benches/include/aid_ac.spice
 .include benches/include/nodeset.spice
-Vd dd 0 dc 0 ac 1
-Vcm cm 0 dc 0
+Vd   dd 0 dc 0 ac 1
+Vcm  cm 0 dc 0
 Vrng rng_s 0 dc {vdd}
 Xdut vdd 0 inp inn out range ibias eng_afe
+
+* referred to the differential source Vd, the two 200 ohm resistors making noise
 .control
 set num_threads=1
 set wr_singlescale

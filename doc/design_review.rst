@@ -7,20 +7,24 @@
 eng_afe design review: findings
 ====================================
 
-1. Use
-======
+1. Reviews and terms
+====================
 
-Each finding of the design reviews of the plan (F1-F8, a first round; R1-R4, a second
-review of the plan; R5-R13, a review of the landed circuit and of the drawn input stage)
-is listed with the case that fails, its severity, the fix or the reason for none, and the
-test or run that would fail if it came back. A "row" is a row of ``signoff run
-signoff/eng_afe.toml`` or ``signoff/stack.toml``; locked rows are the specification's,
-the others the project's own. A design-aid deck is one in ``benches/blocks/``; it gates
-nothing. Severity: high means a row of the specification fails, medium means a row is
-unmeasured or a check cannot see the fault, low means documentation only.
+The plan was reviewed in a first round (findings F1-F8) and a second round (R1-R4), and
+the landed circuit and the drawn input stage in a later review (R5-R13). Each finding is
+listed with the case that fails, its severity, the fix or the reason for none, and the
+test or run that would fail if it came back.
+
+A "row" is a row of ``signoff run signoff/eng_afe.toml`` or ``signoff/stack.toml``. The
+locked rows are the specification's, and the others are the project's own. A design-aid
+deck is one in ``benches/blocks/``, and it gates nothing. A high severity means that a row
+of the specification fails, a medium one that a row is unmeasured or a check cannot see
+the fault, and a low one that only documentation is affected.
 
 2. Findings
 ===========
+
+The findings, their fixes and their cover are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -33,18 +37,19 @@ unmeasured or a check cannot see the fault, low means documentation only.
      - covered by
      - state
    * - F1
-     - The output high-pass was 1.6 us (99.5 kHz): about 40 dB at 1 kHz, band edges swapped.
+     - The output high-pass was 1.6 us (99.5 kHz), which cost about 40 dB at 1 kHz and swapped the band edges.
      - high
      - RC = 1.6 ms (20 pF cap_cmim, ~74 Mohm rhigh).
-     - Rows gain_high, gain_low, flo_high, flo_low at five corners (benches/ac.sp);
+     - Rows gain_high, gain_low, flo_high and flo_low at five corners (benches/ac.sp).
        benches/blocks/buffer_ac.sp prints the buffer's own corner.
      - closed
    * - F2
-     - A CMFB trim current had about 2 mV of authority; the series current was defined twice.
+     - A CMFB trim current had about 2 mV of authority, and the series current was defined twice.
      - high
      - A triode series device below each pair, driven by its CMFB; ITOP alone sets the current.
-     - Rows pm_cmfb1..3 at five corners (benches/loop_cmfb.sp); cmrr over 20 seeds at five
-       corners; benches/startup.sp prints each series device's drop (printed, not bounded).
+     - Rows pm_cmfb1..3 at five corners (benches/loop_cmfb.sp) and cmrr over 20 seeds at
+       five corners. benches/startup.sp prints each series device's drop, which is not
+       bounded.
      - closed
    * - F3
      - Gates charging through pseudo-resistors were still 40-160 mV off after 1 s.
@@ -56,39 +61,40 @@ unmeasured or a check cannot see the fault, low means documentation only.
      - The noise budget was under-counted (about 10.5 nV/rtHz at 70 C).
      - high
      - Cin ~135 pF per gate, summer 2.5 uA, gain-stage tail 2 uA, recounted budget.
-     - Rows noise_1k and noise_int at five corners (benches/noise.sp); stack_noise_1k
-       (signoff/stack.toml); benches/blocks/pseudo_r_*.sp at 0, 27 and 70 C.
+     - Rows noise_1k and noise_int at five corners (benches/noise.sp), stack_noise_1k
+       (signoff/stack.toml), and benches/blocks/pseudo_r_*.sp at 0, 27 and 70 C.
      - closed
    * - F5
      - Pseudo-resistor conduction rises 20-50 times from 27 to 70 C.
      - high
      - Corner budgeted at 70 C; each pseudo-resistor measured at 0, 27 and 70 C.
-     - Rows noise_1k and noise_int at slow_hot and fast_hot; benches/blocks/pseudo_r_stack.sp,
-       pseudo_r_gain.sp, pseudo_r_summer.sp.
+     - Rows noise_1k and noise_int at slow_hot and fast_hot, and
+       benches/blocks/pseudo_r_stack.sp, pseudo_r_gain.sp and pseudo_r_summer.sp.
      - closed
    * - F6
      - The gain stage's feedback pseudo-resistor on 50 fF put a 200 Hz corner in at 70 C.
      - high
      - At least 5.3 Tohm at 70 C (two off 0.3u/30u PMOS).
-     - Rows flo_high and flo_low at slow_hot and fast_hot; benches/blocks/pseudo_r_gain.sp.
+     - Rows flo_high and flo_low at slow_hot and fast_hot, and benches/blocks/pseudo_r_gain.sp.
      - closed
    * - F7
      - Per-block and cumulative gains were mixed in the plan's table.
      - medium
      - One column of own gains, one of running totals.
-     - Rows gain_high, gain_low; each block deck prints its own gain (stack_ac.sp ~20,
+     - Rows gain_high and gain_low. Each block deck prints its own gain (stack_ac.sp ~20,
        summer_ac.sp 1.8, gain_ac.sp 290 and 29, buffer_ac.sp 0.95).
      - closed
    * - F8
      - A common-mode artefact could leave the window and recover on pseudo-resistor tails.
      - high
-     - 0.3 V of spare in the voltage plan; the model is to carry the window and a recovery law.
+     - 0.3 V of spare in the voltage plan. The model is to carry the window and a recovery
+       law.
      - Rows gain_cm_minus and gain_cm_plus at five corners (benches/cmwin.sp). The
        transistor-against-model artefact record needs the model.
-     - partly open (model: signoff/pending)
+     - partly open (the model, in signoff/pending)
    * - R1
-     - Fast-settle did not reach the gain stage; no bench started from zero charge and
-       checked gain.
+     - Fast-settle did not reach the gain stage, and no bench started from zero charge and
+       checked the gain.
      - high
      - FS, FS delayed and a pulse after each RANGE edge reset the gain stage.
      - Row startup_gain at five corners.
@@ -96,14 +102,15 @@ unmeasured or a check cannot see the fault, low means documentation only.
    * - R2
      - Pair 3's series device could not absorb a -150 mV input common mode.
      - high
-     - Series device 3 at its own 0.30 V level, 18 uA from 0.21 to 0.43 V of drop.
+     - Series device 3 at its own 0.30 V level, carrying 18 uA from 0.21 to 0.43 V of drop.
      - Rows gain_cm_minus, gain_cm_plus.
      - closed
    * - R3
-     - A low-to-high range change multiplied GO's error by 10; settle passed with GO clipped.
+     - A low-to-high range change multiplied GO's error by 10, and settle passed with GO
+       clipped.
      - high
      - The range-edge reset restarts GO from VREF.
-     - Rows go_linear_to_low, go_linear_to_high beside settle_to_low, settle_to_high.
+     - Rows go_linear_to_low and go_linear_to_high beside settle_to_low and settle_to_high.
      - closed
    * - R4
      - CMRR under mismatch was run at tt only.
@@ -112,19 +119,19 @@ unmeasured or a check cannot see the fault, low means documentation only.
      - Row cmrr (benches/cmrr.sp through engafe/bench.py).
      - closed
    * - R5
-     - Start values were made once from three nominal power-ups and shared by every run;
-       49 of their stack names were device-internal; cmrr tt sample 4 and loop_gain at
-       slow_cold and fast_hot found no operating point; startup stalled at slow_cold.
+     - Start values were made once from three nominal power-ups and shared by every run,
+       and 49 of their stack names were device-internal. cmrr tt sample 4 and loop_gain at
+       slow_cold and fast_hot found no operating point, and startup stalled at slow_cold.
      - medium
      - Every whole-circuit run but startup is a command (engafe/bench.py) that first powers
        its own circuit up (its corner, supply, temperature, sample and netlist) and takes
-       block-level start values from it; no start value names a device-internal node.
-     - Rows cmrr (100 runs), pm_gain_high and pm_gain_low at five corners, startup and
-       startup_gain at slow_cold, all with a value; tests/test_bench.py; the aided state
-       against the start-up's in doc/design-notes.md.
+       block-level start values from it. No start value names a device-internal node.
+     - Rows cmrr (100 runs), pm_gain_high and pm_gain_low at five corners and startup and
+       startup_gain at slow_cold, all with a value. tests/test_bench.py, and the aided
+       state against the start-up's in doc/design-notes.md.
      - closed
    * - R6
-     - Under a layout fault only nets labelled in the top cell survive; aids and probes
+     - Under a layout fault only nets labelled in the top cell survive, and aids and probes
        named 18-48 stack nets, so runs would crash instead of failing a check.
      - medium
      - Every named net of the stack is labelled in the top cell (layout/stack.tcl).
@@ -134,24 +141,26 @@ unmeasured or a check cannot see the fault, low means documentation only.
      - Magic's cap_cmim generator clamps at 30 x 30 um, so every larger MIM would be drawn
        small and fail LVS.
      - high
-     - Every MIM of the stack is units of 30 x 30 um, written as drawn (m = N); loop_cmfb rerun.
-     - LVS match (signoff/stack.toml); rows pm_cmfb1..3 at five corners.
+     - Every MIM of the stack is units of 30 x 30 um, written as drawn (m = N), and
+       loop_cmfb was rerun.
+     - LVS match (signoff/stack.toml) and rows pm_cmfb1..3 at five corners.
      - closed
    * - R8
-     - The kit's recommended total MIM area per chip (174,800 um2) is exceeded: the stack
-       draws 1,353,600 um2 of MIM (1,504 units, 169 of them dummies).
+     - The kit's recommended total MIM area per chip (174,800 um2) is exceeded, because the
+       stack draws 1,353,600 um2 of MIM (1,504 units, 169 of them dummies).
      - medium
-     - None within this specification: cap_cmim coupling and 10 nV/rtHz at 1 kHz need large
-       input devices (flicker) and so large Cin. The chopper named as later work is the way
+     - None within this specification, because cap_cmim coupling and 10 nV/rtHz at 1 kHz
+       need large input devices (flicker) and so a large Cin. The chopper named as later work is the way
        to small devices and small Cin.
      - The stack's DRC reports MIM.gR alone (signoff/stack.toml).
      - open (signoff/pending)
    * - R9
      - The CI budget assumed eight cores.
      - medium
-     - Budget in core-minutes; one extracted cmrr run (~35 s: power-up ~19 s, deck ~15 s)
-       and one extracted startup run (~4.7 min at slow_cold) measured; the merged
-       extraction keeps the whole run at ~121 core-minutes (signoff run of 20:40).
+     - The budget is in core-minutes. One extracted cmrr run (~35 s, of which the power-up
+       takes ~19 s and the deck ~15 s) and one extracted startup run (~4.7 min at
+       slow_cold) were measured, and the merged extraction keeps the whole run at
+       ~121 core-minutes (signoff run of 20:40).
      - README states the last CI run's time and core count.
      - closed
    * - R10
@@ -178,4 +187,4 @@ unmeasured or a check cannot see the fault, low means documentation only.
      - medium
      - The datasheet is to tell an integrator how to simulate the IP.
      - An example deck under another instance name that meets the gain row.
-     - open (datasheet: signoff/pending)
+     - open (the datasheet, in signoff/pending)

@@ -1,17 +1,7 @@
 # ---------------------------------------------------------------------------------------
 # bench.py  a whole-circuit bench from its own power-up
 # ---------------------------------------------------------------------------------------
-"""python3 -m engafe.bench NAME: one run of benches/NAME.sp, started from its own power-up.
-
-signoff runs this once for each corner and mismatch sample, with SIGNOFF_HEADER (models,
-corner, seed) and SIGNOFF_NETLIST (the blocks, the stack extracted where it is drawn) set.
-The run first powers the whole circuit up from zero charge (benches/powerup.sp) on that
-very header and netlist, takes the block-level node voltages at its end as Newton's first
-guess (start.inc in the run folder), then runs the bench's deck and its post script.
-Every failure (an ngspice error, a power-up that stops early or leaves fast-settle on, an
-operating point that falls back to a transient one, a figure that cannot be made) ends
-the run with exit status 1 and no figure.
-"""
+"""python3 -m engafe.bench NAME: one run of benches/NAME.sp from its own power-up."""
 
 import os
 import re
@@ -30,8 +20,6 @@ RETRY_STEP = "2u"
 STARTUP_GUIDES = ("10u", "2u")
 TRAN_LINE = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)" + FIRST_STEP + r"\s+uic\s*$", re.MULTILINE)
 
-# The stability benches break a loop inside a wrapper (benches/include/open.spice), whose
-# nets the power-up does not have: each takes the start value of the net it splits.
 # the gain stage's range logic and the switched capacitor's far plate: their levels
 # follow RANGE, and the power-up runs in high range while some analyses are in low range
 GAIN_LOGIC = {"ra", "rb", "rd", "rdn", "rdb", "drs", "dra", "drb", "p", "s", "sb", "na",
@@ -46,6 +34,8 @@ GAIN_LOGIC = {"ra", "rb", "rd", "rdn", "rdb", "drs", "dra", "drb", "p", "s", "sb
 TRIGGER_DROPS = ((), ("sa", "sb", "sc"), ("x", "sa", "sb", "sc"), ("x", "y", "z", "sa", "sb", "sc"),
                  ("*",))
 
+# The stability benches break a loop inside a wrapper (benches/include/open.spice), whose
+# nets the power-up does not have: each takes the start value of the net it splits.
 ALIASES = {
     "loop_gain": {"xdut.god": "xdut.go", "a": "xdut.go", "b": "xdut.go"},
     "loop_cmfb": {"xdut.god": "xdut.go", "go": "xdut.go",
@@ -64,6 +54,8 @@ class BenchError(RuntimeError):
 
 # ---- environment ----------------------------------------------------------------------
 
+# signoff runs this once for each corner and mismatch sample, with SIGNOFF_HEADER (models,
+# corner, seed) and SIGNOFF_NETLIST (the blocks, the stack extracted where it is drawn)
 def environment():
     env = {}
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
@@ -233,7 +225,7 @@ def vdd_of(header):
     raise BenchError(f"{header}: no .param vdd")
 
 
-# ---- power-up ------------------------------------------------------------------------
+# ---- power-up -------------------------------------------------------------------------
 
 def power_up(env, folder):
     """Run the power-up; once more with the smaller step if Newton collapses.
@@ -322,6 +314,9 @@ def log_says(log_path, text):
         return text in fh.read().lower()
 
 
+# Every failure (an ngspice error, a power-up that stops early or leaves fast-settle on, an
+# operating point that falls back to a transient one, a figure that cannot be made) ends
+# the run with exit status 1 and no figure.
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:

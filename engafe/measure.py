@@ -1,19 +1,7 @@
-"""Measurements of the ENG front end's benches.
-
-Each function takes plain arrays (frequency or time and a response), checks them, and
-returns one figure. A bad input raises MeasureError with a message that says what is
-wrong; no function returns a default in place of a figure it could not make.
-
-Definitions (the specification's):
-- input-referred noise: the density in V/rtHz that ngspice's .noise gives (inoise_spectrum);
-  integrated noise is the square root of the integral of its square over the band;
-- NEF = Vrms * sqrt(2 I / (pi UT 4kT BW)), I the total supply current, BW the band in Hz;
-- -3 dB points: where the magnitude falls to the passband peak / sqrt(2), below and above
-  the peak;
-- settling distance: the largest |v(t) - v(t_ref)| for t_from <= t <= t_ref;
-- phase margin: 180 deg + arg(T) at the first frequency where |T| falls through 1, with the
-  phase of the return ratio T unwrapped from the lowest frequency.
-"""
+# ---------------------------------------------------------------------------------------
+# measure.py  figures of the benches from plain arrays
+# ---------------------------------------------------------------------------------------
+"""Measurements of the benches, by the specification's definitions."""
 
 import math
 
@@ -24,7 +12,10 @@ Q_ELECTRON = 1.602176634e-19
 
 
 class MeasureError(ValueError):
-    """A measurement that cannot be made from the data it was given."""
+    """A measurement that cannot be made from the data it was given.
+
+    Every function raises it, with a message that says what is wrong, rather than return a
+    default in place of a figure it could not make."""
 
 
 def _as_array(name, values, complex_ok=False):
@@ -72,7 +63,8 @@ def thermal_voltage(temp_c):
 
 
 def integrated_noise(freq, density, f_lo, f_hi):
-    """Vrms from f_lo to f_hi of a noise density in V/rtHz.
+    """Vrms from f_lo to f_hi of a noise density in V/rtHz (ngspice's inoise_spectrum): the
+    square root of the integral of its square over the band.
 
     Between two samples the power density is taken as a power law (a straight line on
     log-log axes), which is exact for white and 1/f noise."""
@@ -148,8 +140,9 @@ def gain_db_at(freq, response, f0):
 def band_edges(freq, response):
     """(lower, upper) -3 dB points of a band-pass response, in Hz, lower < upper.
 
-    The reference is the peak magnitude; each edge is found by interpolating the gain in
-    dB against log frequency at the crossing nearest the peak on its side."""
+    The points are where the magnitude falls to the passband peak / sqrt(2), below and
+    above the peak. Each edge is found by interpolating the gain in dB against log
+    frequency at the crossing nearest the peak on its side."""
     f, h = _axis("frequency", freq, response, "response", complex_ok=True, positive=True,
                  min_points=3)
     mag = np.abs(h)
@@ -182,7 +175,8 @@ def _cross(f1, f2, y1, y2, level):
 
 
 def settling_distance(time, v, t_from, t_ref):
-    """Largest |v(t) - v(t_ref)| over t_from <= t <= t_ref (v interpolated at both ends)."""
+    """Settling distance: the largest |v(t) - v(t_ref)| over t_from <= t <= t_ref (v
+    interpolated at both ends)."""
     t, y = _axis("time", time, v, "signal")
     if not (t[0] <= t_from < t_ref <= t[-1] * (1 + 1e-12)):
         raise MeasureError(f"window {t_from}-{t_ref} s is not inside the record "
@@ -294,7 +288,10 @@ def tian_return_ratio(v1, i1, v2, i2):
 
 
 def phase_margin(freq, ret):
-    """(phase margin in deg, crossover in Hz) of a return ratio T(f)."""
+    """(phase margin in deg, crossover in Hz) of a return ratio T(f).
+
+    The margin is 180 deg + arg(T) at the first frequency where |T| falls through 1, the
+    phase of T unwrapped from the lowest frequency."""
     f, t = _axis("frequency", freq, ret, "return ratio", complex_ok=True, positive=True)
     mag = np.abs(t)
     if np.any(mag == 0):

@@ -1,11 +1,7 @@
-"""Post scripts of the benches: python3 -m engafe.post BENCH [RUN_FOLDER].
-
-Each reads the tables that its deck wrote with wrdata into the run folder ($SIGNOFF_DIR,
-or the folder given), makes the bench's figures with engafe.measure, and prints them as
-'name = value' lines, the form that signoff reads. Any missing or garbled input ends the
-script with a message on stderr and exit status 1, and then no figure of that bench is
-printed.
-"""
+# ---------------------------------------------------------------------------------------
+# post.py  post scripts of the benches
+# ---------------------------------------------------------------------------------------
+"""python3 -m engafe.post BENCH [RUN_FOLDER]: a bench's figures as 'name = value' lines."""
 
 import math
 import os
@@ -49,7 +45,10 @@ _FIGURES = []
 
 
 def _emit(name, value):
-    """Keep one figure; main() prints them all only if the whole bench's post succeeded."""
+    """Keep one figure; main() prints them all only if the whole bench's post succeeded.
+
+    Any missing or garbled input ends the script with a message on stderr and exit status
+    1, and then no figure of that bench is printed."""
     if not isinstance(value, (float, int)) or not math.isfinite(value):
         raise PostError(f"figure {name} is not a finite number: {value!r}")
     _FIGURES.append((name, float(value)))

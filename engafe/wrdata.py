@@ -1,9 +1,6 @@
-"""Reader for the tables that the benches write with ngspice's wrdata.
-
-The benches set wr_singlescale and wr_vecnames, so a table is one header line of names
-and rows of numbers: the scale first, then one column per real vector and two (real,
-imaginary) per complex one, whose name is then written twice.
-"""
+# ---------------------------------------------------------------------------------------
+# wrdata.py  reader of the benches' wrdata tables
+# ---------------------------------------------------------------------------------------
 
 import os
 
@@ -15,7 +12,11 @@ class TableError(ValueError):
 
 
 def read_table(path):
-    """{name: array} of a wrdata table; complex vectors come back complex."""
+    """{name: array} of a wrdata table; complex vectors come back complex.
+
+    The benches set wr_singlescale and wr_vecnames, so a table is one header line of names
+    and rows of numbers: the scale first, then one column per real vector and two (real,
+    imaginary) per complex one, whose name is then written twice."""
     if not os.path.isfile(path):
         raise TableError(f"{path}: no such file (did the bench's simulation run?)")
     with open(path, encoding="ascii", errors="replace") as fh:

@@ -1,9 +1,6 @@
-# ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------------------
 # extract.tcl  capacitance extraction of the drawn stack
-# ---------------------------------------------------------------------------
-# Parallel devices are merged (Magic's aggressive merge, as netgen merges them
-# for LVS): the 600 input fingers become 12 devices with m = 50, which keeps the
-# whole-circuit runs near the schematic's time. Every wiring capacitance stays.
+# ---------------------------------------------------------------------------------------
 
 crashbackups stop
 drc off
@@ -22,7 +19,10 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
+# every wiring capacitance stays
 ext2spice cthresh 0
+# Parallel devices are merged, as netgen merges them for LVS: the 600 input fingers become
+# 12 devices with m = 50, which keeps the whole-circuit runs near the schematic's time.
 ext2spice merge aggressive
 ext2spice -o build/layout/stack_magic.spice
 quit -noprompt

@@ -1,15 +1,7 @@
 # ---------------------------------------------------------------------------------------
 # pex.py  the stack's extracted netlist for simulation
 # ---------------------------------------------------------------------------------------
-"""python layout/pex.py MAGIC_SPICE SCHEMATIC OUT: Magic's extraction as .subckt stack.
-
-The subcircuit line takes the schematic's port order (every port must be a net of the
-extraction), and identical MIM units in parallel become one cap_cmim with m = N, as
-netgen counts them. Capacitors on a net that no device or port touches (the floating
-poly pieces that the resistor generators leave at snake ends) are dropped, since such a
-net has no DC solution, and so are zero-valued ones; their sum is printed. Every device
-and every other capacitance is kept.
-"""
+"""python layout/pex.py MAGIC_SPICE SCHEMATIC OUT: Magic's extraction as .subckt stack."""
 
 import re
 import sys
@@ -44,6 +36,7 @@ def schematic_ports(path, cell):
 
 
 def convert(magic_path, schematic_path, cell="stack"):
+    # the schematic's port order; every port must be a net of the extraction
     ports = schematic_ports(schematic_path, cell)
     body, wires, caps, nets = [], [], OrderedDict(), set()
     inside = False
@@ -62,6 +55,7 @@ def convert(magic_path, schematic_path, cell="stack"):
             continue
         if not inside:
             continue
+        # identical MIM units in parallel become one cap_cmim with m = N, as netgen counts them
         if head.startswith("x") and len(parts) >= 4 and parts[3] == "cap_cmim":
             key = (parts[1], parts[2], " ".join(sorted(parts[4:])))
             caps[key] = caps.get(key, 0) + 1
@@ -79,6 +73,10 @@ def convert(magic_path, schematic_path, cell="stack"):
     missing = [p for p in ports if p not in nets]
     if missing:
         raise PexError(f"{magic_path}: ports not among the extracted nets: {', '.join(missing)}")
+    # A capacitor on a net that no device or port touches (the floating poly pieces that the
+    # resistor generators leave at snake ends) is dropped, since such a net has no DC
+    # solution, and so is a zero-valued one; their sum is printed. Every device and every
+    # other capacitance is kept.
     kept, dropped = [], 0.0
     for parts in wires:
         if len(parts) < 4:

@@ -1,48 +1,46 @@
-* eng_afe: the ENG recording front end, top netlist.
-* Wires the five blocks of doc/blocks.md. eng_afe_core has every connection of the product
-* except the loop-break pairs, which it brings out as ports: each CMFB amplifier's output
-* CMOi and its series device's gate SGi (i = 1..3), and the gain stage's output GO and its
-* feedback node FB. eng_afe joins those pairs; the stability benches (loop_cmfb, loop_gain)
-* instantiate eng_afe_core through a bench wrapper (benches/include/open.spice) and break
-* one pair at a time, so no zero-volt source lives in a block and the same wiring serves
-* both.
-* Pins: VDD VSS, INP INN (electrode, AC-coupled on chip), OUT (into 5 pF), RANGE (VDD: high
-* range, 80 dB; VSS: low range, 60 dB), IBIAS (1 uA sourced from VDD by the bench).
-* The blocks' files (spice/stack.spice, summer, gain, buffer, bias) are supplied with this
-* netlist by signoff (or included by a design-aid deck).
+* ---------------------------------------------------------------------------------------
+* eng_afe.spice  top netlist of the ENG front end
+* ---------------------------------------------------------------------------------------
 
+* Every connection but the loop-break pairs (CMOi/SGi and GO/FB), which are ports, so
+* that the stability benches can break one loop at a time without a zero-volt source in
+* a block (benches/include/open.spice).
 .subckt eng_afe_core VDD VSS INP INN OUT RANGE IBIAS CMO1 CMO2 CMO3 SG1 SG2 SG3 GO FB
-Xbias VDD VSS IBIAS ITOP VREF VB FS FSB VBN VBNC VBP VBPC bias
-Xstk VDD VSS INP INN OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N ITOP FS FSB
-+ CMO1 CMO2 CMO3 SG1 SG2 SG3 VBN VBNC VBP VBPC stack
-Xsum VDD VSS OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N SUMP SUMN FS FSB VBN VBNC VBP VBPC summer
-Xgain VDD VSS SUMP SUMN RANGE GO FB VREF FS FSB VBN VBNC VBP VBPC gain
-Xbuf VDD VSS GO OUT VB VBN VBNC VBP VBPC buffer
-* estimated wire loads between blocks (cparasitic): the bias lines and FS/FSB run to every
-* block (~1 mm of Metal2 at ~0.1 fF/um); the signal nets are short, abutting blocks.
-XCwvbn VBN VSS cparasitic c=100f
-XCwvbnc VBNC VSS cparasitic c=100f
-XCwvbp VBP VSS cparasitic c=100f
-XCwvbpc VBPC VSS cparasitic c=100f
-XCwfs FS VSS cparasitic c=150f
-XCwfsb FSB VSS cparasitic c=150f
-XCwitop ITOP VSS cparasitic c=30f
-XCwvref VREF VSS cparasitic c=50f
-XCwvb VB VSS cparasitic c=50f
-XCwo1p OUT1P VSS cparasitic c=20f
-XCwo1n OUT1N VSS cparasitic c=20f
-XCwo2p OUT2P VSS cparasitic c=20f
-XCwo2n OUT2N VSS cparasitic c=20f
-XCwo3p OUT3P VSS cparasitic c=20f
-XCwo3n OUT3N VSS cparasitic c=20f
-XCwsp SUMP VSS cparasitic c=20f
-XCwsn SUMN VSS cparasitic c=20f
-XCwgo GO VSS cparasitic c=20f
-XCwin INP VSS cparasitic c=100f
-XCwinn INN VSS cparasitic c=100f
-XCwout OUT VSS cparasitic c=50f
+* blocks, whose files signoff supplies with this netlist
+Xbias   VDD VSS IBIAS ITOP VREF VB FS FSB VBN VBNC VBP VBPC bias
+Xstk    VDD VSS INP INN OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N ITOP FS FSB
++       CMO1 CMO2 CMO3 SG1 SG2 SG3 VBN VBNC VBP VBPC stack
+Xsum    VDD VSS OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N SUMP SUMN FS FSB VBN VBNC VBP VBPC summer
+Xgain   VDD VSS SUMP SUMN RANGE GO FB VREF FS FSB VBN VBNC VBP VBPC gain
+Xbuf    VDD VSS GO OUT VB VBN VBNC VBP VBPC buffer
+
+* estimated wire loads
+* The bias lines and FS/FSB run to every block (~1 mm of Metal2 at ~0.1 fF/um); the
+* signal nets are short between abutting blocks.
+XCwvbn  VBN   VSS cparasitic c=100f
+XCwvbnc VBNC  VSS cparasitic c=100f
+XCwvbp  VBP   VSS cparasitic c=100f
+XCwvbpc VBPC  VSS cparasitic c=100f
+XCwfs   FS    VSS cparasitic c=150f
+XCwfsb  FSB   VSS cparasitic c=150f
+XCwitop ITOP  VSS cparasitic c=30f
+XCwvref VREF  VSS cparasitic c=50f
+XCwvb   VB    VSS cparasitic c=50f
+XCwo1p  OUT1P VSS cparasitic c=20f
+XCwo1n  OUT1N VSS cparasitic c=20f
+XCwo2p  OUT2P VSS cparasitic c=20f
+XCwo2n  OUT2N VSS cparasitic c=20f
+XCwo3p  OUT3P VSS cparasitic c=20f
+XCwo3n  OUT3N VSS cparasitic c=20f
+XCwsp   SUMP  VSS cparasitic c=20f
+XCwsn   SUMN  VSS cparasitic c=20f
+XCwgo   GO    VSS cparasitic c=20f
+XCwin   INP   VSS cparasitic c=100f
+XCwinn  INN   VSS cparasitic c=100f
+XCwout  OUT   VSS cparasitic c=50f
 .ends eng_afe_core
 
+* the product: every loop-break pair joined
 .subckt eng_afe VDD VSS INP INN OUT RANGE IBIAS
 Xcore VDD VSS INP INN OUT RANGE IBIAS CM1 CM2 CM3 CM1 CM2 CM3 GO GO eng_afe_core
 .ends eng_afe

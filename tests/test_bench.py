@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------------------
 # test_bench.py  start values and run checks of engafe.bench
 # ---------------------------------------------------------------------------------------
-"""Tests of engafe.bench on hand-made raw files, logs and decks (no ngspice run)."""
+"""Tests of engafe.bench on raw files, logs and decks that the tests write (no ngspice run)."""
 
 import os
 

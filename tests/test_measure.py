@@ -1,8 +1,7 @@
-"""Known-answer tests of engafe.measure, engafe.wrdata and engafe.post.
-
-Each known answer is computed here from its formula, independently of the code under
-test, and the tolerances are far tighter than a factor of 2 or a swapped edge.
-"""
+# ---------------------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the measurements and post scripts
+# ---------------------------------------------------------------------------------------
+"""Each known answer is computed here from its formula, independently of the code under test."""
 
 import cmath
 import math
@@ -20,7 +19,7 @@ HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
 
 
-# ---- integrated noise and NEF -------------------------------------------------------
+# ---- integrated noise and NEF ---------------------------------------------------------
 
 def test_white_spectrum_integrates_to_density_times_root_band():
     f = np.logspace(1, 5, 81)
@@ -31,7 +30,7 @@ def test_white_spectrum_integrates_to_density_times_root_band():
 
 
 def test_white_spectrum_gives_the_known_nef():
-    # 5 nV/rtHz over 200 Hz-4 kHz at 20 uA and 27 C. By hand: UT = 25.865 mV,
+    # 5 nV/rtHz over 200 Hz-4 kHz at 20 uA and 27 C. Expected: UT = 25.865 mV,
     # 4kT = 1.6576e-20 J, Vrms = 308.22 nV, NEF = Vrms sqrt(2 I / (pi UT 4kT BW)).
     k, q, temp = 1.380649e-23, 1.602176634e-19, 300.15
     vrms = 5e-9 * math.sqrt(3800.0)
@@ -62,7 +61,7 @@ def test_density_at_interpolates_on_log_axes():
     assert m.density_at(f, d, 1000.0) == pytest.approx(math.sqrt(1000.0) * 1e-9, rel=1e-9)
 
 
-# ---- -3 dB points -------------------------------------------------------------------
+# ---- -3 dB points ---------------------------------------------------------------------
 
 def _bandpass(f, f1, f2, gain=1.0):
     s = 1j * f
@@ -114,7 +113,7 @@ def test_gain_at_1k():
     assert m.gain_db_at(f, h, 1000.0) == pytest.approx(want, abs=1e-3)
 
 
-# ---- phase margin and Tian's return ratio ------------------------------------------
+# ---- phase margin and Tian's return ratio ---------------------------------------------
 
 def _two_pole(f, t0, p1, p2):
     s = 1j * f
@@ -154,7 +153,7 @@ def test_tian_recovers_a_known_return_ratio():
         assert cmath.isclose(got, want, rel_tol=1e-9)
 
 
-# ---- tone, settling, worst -----------------------------------------------------------
+# ---- tone, settling, worst ------------------------------------------------------------
 
 def test_tone_amplitude_known_sine():
     t = np.linspace(0, 0.03, 30001)

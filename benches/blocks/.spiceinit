@@ -1,4 +1,6 @@
-* ngspice start-up for the design-aid block benches in this folder (plain ngspice, one thread).
+* ---------------------------------------------------------------------------------------
+* .spiceinit  ngspice start-up for the block benches in this folder
+* ---------------------------------------------------------------------------------------
 * The kit is found through PDK_ROOT; the environment's PDK variable is not used.
 set num_threads=1
 set ng_nomodcheck

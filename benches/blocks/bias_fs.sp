@@ -1,13 +1,13 @@
 * bias_fs: power-up of the bias block from zero charge (design aid)
-* VDD ramps 0 -> vdd in 1 ms and IBIAS (1 uA) ramps with it; 60 ms, uic. ITOP feeds a node
-* that follows VDD - 0.5 V; FS and FSB carry 5 pF each. Prints the FS pulse width at VDD/2,
-* the pulse end after VDD first crosses 2.5 V, the final FS/FSB edges (10-90 %), ITOP and
-* VREF at 5 ms against their final values, the block's own draw at the end, its mean
-* from 1 to 14 ms (timer running) and its peak (which includes charging FSB's 5 pF).
+* ---------------------------------------------------------------------------------------
+* bias_fs.sp  power-up of bias from zero charge, 60 ms
+* ---------------------------------------------------------------------------------------
 .lib corners.lib tt
 .include ../../spice/bias.spice
 .option method=gear reltol=1e-4
 
+* VDD ramps to vdd in 1 ms and IBIAS (1 uA) with it; ITOP feeds a node that follows
+* VDD - 0.5 V; FS and FSB carry 5 pF each
 Vdd  vdd  0 pwl(0 0 1m {vdd})
 Ib   vdd  ibias pwl(0 0 1m 1u)
 Xb   vdd 0 ibias itop vref vb fs fsb vbn vbnc vbp vbpc bias
@@ -20,6 +20,8 @@ Cfsb fsb 0 5p
 set num_threads=1
 save v(vdd) v(fs) v(fsb) v(vref) v(vb) v(vbn) v(vbp) v(xb.x) i(Vtop) i(Vdd)
 tran 10u 60m 0 10u uic
+
+* the FS pulse at VDD/2, its end after VDD first crosses 2.5 V, the final edges (10-90 %)
 let n = length(v(vdd))
 let vfin = v(vdd)[n-1]
 let half = vfin/2
@@ -36,6 +38,8 @@ meas tran fs_fall_s trig v(fs) val=hi fall=last targ v(fs) val=lo fall=last
 meas tran fsb_rise_s trig v(fsb) val=lo rise=last targ v(fsb) val=hi rise=last
 let fs_fall_us = fs_fall_s*1e6
 let fsb_rise_us = fsb_rise_s*1e6
+
+* ITOP, VREF, VB and the bias lines at 5 ms against their final values
 meas tran itop5 find i(Vtop) at=5m
 meas tran vref5 find v(vref) at=5m
 meas tran vb5 find v(vb) at=5m
@@ -54,6 +58,9 @@ let itop_end_ua = itop_end*1e6
 let itop_5ms_err_pct = 100*(itop5/itop_end - 1)
 let vref_5ms_err_mv = 1e3*(vref5 - vref_end)
 let vb_5ms_err_mv = 1e3*(vb5 - v(vb)[n-1])
+
+* the block's own draw at the end, its mean over 1-14 ms (timer running) and its peak,
+* which includes charging FSB's 5 pF
 let iown = -i(Vdd) - 1u - i(Vtop)
 let i_own_end_ua = iown[n-1]*1e6
 meas tran iown_peak max iown from=1m to=59m
@@ -63,6 +70,7 @@ let i_own_1_14ms_ua = iown_avg*1e6
 let fs_end = v(fs)[n-1]
 let fsb_end = v(fsb)[n-1]
 let vx_end = v(xb.x)[n-1]
+
 echo "vdd = $&vfin"
 echo "fs_width_ms = $&fs_width_ms"
 echo "fs_end_after_2v5_ms = $&fs_end_after_2v5_ms"

@@ -1,11 +1,13 @@
 * buffer_ac: design-aid bench of the buffer alone (F1): GO driven by an ideal source (the
-* gain stage's output), OUT into the bench's 5 pF. Prints the buffer's own gain at 1 kHz
-* (plan 0.95), its -3 dB points (the high-pass corner, plan ~100 Hz), OUT's level and the
-* block's current.
+* ---------------------------------------------------------------------------------------
+* buffer_ac.sp  the buffer alone, gain and high-pass corner
+* ---------------------------------------------------------------------------------------
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/buffer.spice
 .option method=gear reltol=1e-4
+
+* GO from an ideal source (the gain stage's output), OUT into the bench's 5 pF
 Vdd vdd 0 {vdd}
 Xb vdd 0 vbn vbnc vbp vbpc itop vref vb fs fsb biasstub
 Vti itop 0 1
@@ -14,12 +16,16 @@ Xbuf vdd 0 go out vb vbn vbnc vbp vbpc buffer
 Cl out 0 5p
 .control
 set num_threads=1
+
+* OUT's level and the block's current
 op
 * the stub draws 18 uA (ideal ITOP) and 0.2 uA (its two reference diodes) from vdd
 let ibuf=(-i(vdd)-18.2e-6)*1e6
 echo "buffer_current_ua = $&ibuf"
 echo "out_v = $&v(out)"
 echo "vb_v = $&v(vb)"
+
+* gain at 1 kHz and the -3 dB points, the lower one the high-pass corner
 ac dec 40 1 100meg
 let gdb=db(v(out))
 meas ac g1k find vm(out) at=1k

@@ -1,8 +1,12 @@
-* The five corners of the specification's lock, for the design-aid block benches.
-* Use: .lib corners.lib tt   (or slow_cold, slow_hot, fast_cold, fast_hot)
+* ---------------------------------------------------------------------------------------
+* corners.lib  corner sections for the block benches
+* ---------------------------------------------------------------------------------------
 * Each section loads the kit's MOS, resistor and capacitor corners and sets the
 * temperature and the parameter vdd, as signoff does for the project's benches.
 
+* ---------------------------------------------------------------------------------------
+* the five corners of the specification's lock
+* ---------------------------------------------------------------------------------------
 .lib tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -43,10 +47,9 @@
 .param vdd=3.6
 .endl fast_hot
 
+* ---------------------------------------------------------------------------------------
 * crossings of the ranges, run once outside CI
-* Use: .lib corners.lib ss_cold_hv   (or ff_hot_lv, ss_bcs_cold, ss_bcs_hot,
-* ff_wcs_cold, ff_wcs_hot)
-
+* ---------------------------------------------------------------------------------------
 .lib ss_cold_hv
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs

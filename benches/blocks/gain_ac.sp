@@ -1,14 +1,15 @@
 * gain_ac: gain of the gain stage at 1 kHz, SUMP-SUMN to GO, both ranges, and the -3 dB points
-* Design-aid block bench on gain_tb_circuit.sp (copies H1: high range, L1: low range;
-* SUMP/SUMN through 80 kohm with +-0.5 V of differential AC; GO into 20 pF / 80 Mohm
-* and 2 pF; FB = GO). Run gain_settle.sp first at the same corner in the same folder:
-* its gain_ns.inc gives the operating point search its starting values.
-* The printed flo (sub-0.1 Hz) is set at 0 and 27 C by the 1e14 ohm operating-point aid
-* of gain_tb_opaid.sp; the pseudo-resistor's own corner on C0 is in pseudo_r_gain.sp.
-* For another corner copy both decks and change the section name of the .lib line.
+* ---------------------------------------------------------------------------------------
+* gain_ac.sp  gain and band edges of the gain stage, both ranges
+* ---------------------------------------------------------------------------------------
+* Run gain_settle.sp first at the same corner in the same folder: its gain_ns.inc gives
+* the operating point search its starting values. For another corner copy both decks
+* and change the section name of the .lib line.
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/gain.spice
+* copies H1 (high range) and L1 (low range): SUMP/SUMN through 80 kohm with +-0.5 V of
+* differential AC, GO into 20 pF / 80 Mohm and 2 pF, FB = GO
 .include gain_tb_circuit.sp
 .include gain_tb_opaid.sp
 .include gain_ns.inc
@@ -16,12 +17,16 @@
 .control
 set num_threads=1
 echo "---- gain_ac results ----"
+
+* +-0.5 V of differential AC on both copies
 alter VSPH1 acmag=0.5
 alter VSNH1 acmag=0.5
 alter VSNH1 acphase=180
 alter VSPL1 acmag=0.5
 alter VSNL1 acmag=0.5
 alter VSNL1 acphase=180
+
+* levels and currents
 op
 let goh = 1000*(v(GOH1) - v(VREF))
 let gol = 1000*(v(GOL1) - v(VREF))
@@ -31,8 +36,12 @@ echo "go_minus_vref_high_op_mv = $&goh"
 echo "go_minus_vref_low_op_mv = $&gol"
 echo "idd_gain_high_ua = $&idd"
 echo "idd_gain_low_ua = $&iddl"
+
+* The printed flo (sub-0.1 Hz) is set at 0 and 27 C by the 1e14 ohm operating-point aid
+* of gain_tb_opaid.sp; the pseudo-resistor's own corner on C0 is in pseudo_r_gain.sp.
 ac dec 20 1e-4 10meg
-* ---- high range ----
+
+* high range
 let g = mag(v(GOH1)/(v(SUMPH1)-v(SUMNH1)))
 meas ac g1k find g at=1000
 meas ac gmax max g from=10 to=10k
@@ -44,7 +53,8 @@ echo "gain_high_1k = $&g1k   (plan 290)"
 echo "gain_high_1k_db = $&gdb   (plan 49.25)"
 echo "flo_high_hz = $&flo"
 echo "fhi_high_hz = $&fhi"
-* ---- low range ----
+
+* low range
 let g = mag(v(GOL1)/(v(SUMPL1)-v(SUMNL1)))
 meas ac g1k find g at=1000
 meas ac gmax max g from=10 to=10k

@@ -1,23 +1,27 @@
 * gain_fs: power-up fast-settle: 1 ms supply ramp from zero charge (uic), FS high for 15 ms
-* Design-aid block bench. FS/FSB come from bench sources with 1 us edges: FS high from
-* 1 ms (end of the ramp) to 16 ms. Two copies of the gain stage, H in high range and L in
-* low range (RANGE through 10 kohm, rising with VDD). SUMP/SUMN through 80 kohm from
-* 0.7 V; GO into 20 pF with its far node X held by 80 Mohm to VREF, plus 2 pF.
-* Printed: GO - VREF at 20 ms and 100 ms, X - VREF at 100 ms, and when the stage
-* released its reset (FS delayed by FSd).
+* ---------------------------------------------------------------------------------------
+* gain_fs.sp  power-up of the gain stage with fast-settle
+* ---------------------------------------------------------------------------------------
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/gain.spice
 
+* supply ramp from zero charge (uic)
 VDD VDD 0 pwl(0 0 1m {vdd})
 XB VDD 0 VBN VBNC VBP VBPC ITOP VREF VB FSX FSBX biasstub
 VTOP ITOP 0 1.5
 * 1 Gohm helpers on the stub's mirror gates (see gain_tb_circuit.sp)
 RBN VBN 0 1g
 RBP VBP VDD 1g
+* fast-settle from bench sources with 1 us edges: FS high from 1 ms (the end of the ramp)
+* to 16 ms
 VFS FS 0 pwl(0 0 1m 0 1.001m {vdd} 16m {vdd} 16.001m 0)
 VFSB FSB 0 pwl(0 0 1m {vdd} 1.001m 0 16m 0 16.001m {vdd})
-* copy H: high range
+
+* Copy H is in high range, copy L in low range (RANGE through 10 kohm, rising with VDD).
+* SUMP/SUMN go through 80 kohm to 0.7 V; GO drives 20 pF whose far node X is held by
+* 80 Mohm to VREF, and 2 pF.
+* copy H
 VRH RGH 0 pwl(0 0 1m {vdd})
 RRH RGH RANGEH 10k
 XGH VDD 0 SUMPH SUMNH RANGEH GOH GOH VREF FS FSB VBN VBNC VBP VBPC gain
@@ -28,7 +32,8 @@ RSNH SNH SUMNH 80k
 CHPH GOH XH 20p
 RHPH XH VREF 80meg
 CGOH GOH 0 2p
-* copy L: low range
+
+* copy L
 VRL RGL 0 0
 RRL RGL RANGEL 10k
 XGL VDD 0 SUMPL SUMNL RANGEL GOL GOL VREF FS FSB VBN VBNC VBP VBPC gain
@@ -43,13 +48,16 @@ CGOL GOL 0 2p
 * gmin: the default 1e-12 S across every junction would carry picoamperes, a thousand
 * times the pseudo-resistors' and switches' real currents, and hide their drift
 .option gmin=1e-17 method=gear
-* the 2 us step limit on the tran line: with 20-200 us the supply ramp stalled (timestep
-* too small, NaN node voltages) at one corner or another; with 2 us all five run
 
 .control
 set num_threads=1
 save v(GOH) v(GOL) v(XH) v(XL) v(VREF) v(XGH.S) v(XGL.S) v(XGH.XN) v(XGH.XP)
+* The step is held to 2 us: with 20-200 us the supply ramp stalled (timestep too small,
+* NaN node voltages) at one corner or another; with 2 us all five run.
 tran 10u 100m 0 2u uic
+
+* GO - VREF at 20 ms and 100 ms, X - VREF at 100 ms, and the reset's release (FS delayed
+* by FSd)
 meas tran gh20 find v(GOH) at=20m
 meas tran gl20 find v(GOL) at=20m
 meas tran vr20 find v(VREF) at=20m

@@ -1,15 +1,14 @@
 * gain_loop: return ratio of the gain stage's loop, broken at GO -> FB (Tian's method), both ranges
-* Design-aid block bench on gain_tb_circuit.sp. In each copy Vi and Ii sit between the
-* driver output a = GO and the load input b = FB, so the DC loop stays closed.
-* Run 1 (copies H1, L1): Vi ac 1, Ii ac 0; run 2 (copies H2, L2): Vi ac 0, Ii ac 1
-* (Ii injects into b). D = 1/(i1 v2 - v1 i2), r = D (i2 + 1), T = (D - 1 - r)/(1 + r);
-* phase margin = 180 + arg(T) (unwrapped from DC) at |T| = 1.
-* A second pass runs the same with FS high: the reset mode, in which XN is shorted to
-* FB and the OTA is a unity-gain follower loaded by Cin3.
+* ---------------------------------------------------------------------------------------
+* gain_loop.sp  return ratio of the gain stage's loop by Tian's method
+* ---------------------------------------------------------------------------------------
 * Run gain_settle.sp first at the same corner in the same folder (gain_ns.inc).
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/gain.spice
+* In each copy Vi and Ii sit between the driver output a = GO and the load input b = FB,
+* so the DC loop stays closed. Run 1 (copies H1, L1) has Vi ac 1, run 2 (copies H2, L2)
+* Ii ac 1 (Ii injects into b).
 .include gain_tb_circuit.sp
 .include gain_tb_opaid.sp
 .include gain_ns.inc
@@ -21,6 +20,9 @@ alter ViH1 acmag=1
 alter ViL1 acmag=1
 alter IiH2 acmag=1
 alter IiL2 acmag=1
+
+* The second pass is the reset mode (FS high), in which XN is shorted to FB and the OTA
+* is a unity-gain follower loaded by Cin3.
 let pass = 0
 while pass < 2
   if pass = 1
@@ -31,7 +33,9 @@ while pass < 2
     echo "-- normal mode --"
   end
   ac dec 40 1 100meg
-  * ---- high range ----
+
+  * high range: D = 1/(i1 v2 - v1 i2), r = D (i2 + 1), T = (D - 1 - r)/(1 + r), and the
+  * phase margin is 180 + arg(T), unwrapped from DC, at |T| = 1
   let v1 = v(FBH1)
   let i1 = -i(ViH1)
   let v2 = v(FBH2)
@@ -51,7 +55,8 @@ while pass < 2
   echo "crossover_high_hz = $&fc"
   echo "pm_high_deg = $&pm"
   echo "min_phase_high_deg = $&phmin"
-  * ---- low range ----
+
+  * low range
   let v1 = v(FBL1)
   let i1 = -i(ViL1)
   let v2 = v(FBL2)

@@ -1,13 +1,13 @@
 * gain_noise: input-referred noise of the gain stage (OTA, pseudo-resistors, switches), both ranges
-* Design-aid block bench on gain_tb_circuit.sp (copies H1, L1). The input is referred
-* to SUMP-SUMN: the noise source is VSP alone (SUMN held at 0.7 V), which has the same
-* gain as a unit differential drive. The 80 kohm source resistors stand for the
-* summer's diode loads and are noiseless here (their noise is the summer's budget);
-* the figure includes the noise gain (Cin3 + Cf + Cp)/Cin3 of the OTA's own noise.
+* ---------------------------------------------------------------------------------------
+* gain_noise.sp  input-referred noise of the gain stage, both ranges
+* ---------------------------------------------------------------------------------------
 * Run gain_settle.sp first at the same corner in the same folder (gain_ns.inc).
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/gain.spice
+* copies H1 and L1; the 80 kohm source resistors stand for the summer's diode loads and
+* are noiseless here, their noise being the summer's budget
 .include gain_tb_circuit.sp
 .include gain_tb_opaid.sp
 .include gain_ns.inc
@@ -15,9 +15,14 @@
 .control
 set num_threads=1
 echo "---- gain_noise results ----"
+
+* Referred to SUMP-SUMN: the noise source is VSP alone (SUMN held at 0.7 V), which has
+* the same gain as a unit differential drive. The figure includes the noise gain
+* (Cin3 + Cf + Cp)/Cin3 of the OTA's own noise.
 alter VSPH1 acmag=1
 alter VSPL1 acmag=1
-* 50 points a decade from 100 Hz: index 0 = 100 Hz, 50 = 1 kHz, 100 = 10 kHz
+
+* high range, 50 points a decade from 100 Hz: index 0 = 100 Hz, 50 = 1 kHz, 100 = 10 kHz
 noise v(GOH1) VSPH1 dec 50 100 100k
 setplot noise1
 let innv = 1e9*inoise_spectrum
@@ -32,6 +37,8 @@ echo "in_100hz_high_nv = $&in100"
 echo "in_1k_high_nv = $&in1k   (budget 40)"
 echo "in_10k_high_nv = $&in10k"
 echo "out_1k_high_uv = $&out1k"
+
+* low range
 noise v(GOL1) VSPL1 dec 50 100 100k
 setplot noise3
 let innv = 1e9*inoise_spectrum

@@ -1,18 +1,7 @@
 * gain_range: range change with the input at rest, both directions, 250 ms after the edge
-* Design-aid block bench. Two copies of the gain stage: A goes high -> low range, B goes
-* low -> high, each RANGE driven by a source through 10 kohm with 1 us edges at t0.
-* The transient starts from an operating point in the reset mode (FS high from a bench
-* source: XP tied to VREF, XN to FB), where it is well posed (the normal-mode operating
-* point search folds at some corners: see gain_settle.sp); FS falls at 1 ms, the stage
-* releases ~0.9 ms later, and the circuit rests until the range edge at t0 = 10 ms.
-* (At slow_cold and slow_hot ngspice's gmin and source stepping fail even in the reset
-* mode and its own transient operating point supplies the start; FS holds the reset
-* for the first 1 ms in either case.)
-* SUMP/SUMN through 80 kohm from 0.7 V (no signal); GO into 20 pF with its far node X
-* held by 80 Mohm to VREF (the buffer's high-pass: X stands for OUT), plus 2 pF.
-* Printed (times from the edge): max |GO - VREF| from 50 ms to 250 ms; max |X - X(200 ms)|
-* from 50 ms to 200 ms (the specification's settle figure, here before the buffer);
-* the reset pulse that the edge starts; GO - VREF just before the edge and at the end.
+* ---------------------------------------------------------------------------------------
+* gain_range.sp  range change at rest, both directions
+* ---------------------------------------------------------------------------------------
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/gain.spice
@@ -24,8 +13,19 @@ VTOP ITOP 0 1.5
 * 1 Gohm helpers on the stub's mirror gates (see gain_tb_circuit.sp)
 RBN VBN 0 1g
 RBP VBP VDD 1g
+* The transient starts from an operating point in the reset mode (FS high from a bench
+* source: XP tied to VREF, XN to FB), where it is well posed; the normal-mode operating
+* point search folds at some corners (see gain_settle.sp). FS falls at 1 ms, the stage
+* releases ~0.9 ms later, and the circuit rests until the range edge at t0 = 10 ms.
+* At slow_cold and slow_hot ngspice's gmin and source stepping fail even in the reset mode
+* and its own transient operating point supplies the start; FS holds the reset for the
+* first 1 ms in either case.
 VFS FS 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 VFSB FSB 0 pwl(0 0 1m 0 1.001m {vdd})
+
+* RANGE through 10 kohm with 1 us edges at t0. SUMP/SUMN through 80 kohm from 0.7 V (no
+* signal); GO into 20 pF whose far node X is held by 80 Mohm to VREF (the buffer's
+* high-pass, so X stands for OUT), plus 2 pF.
 * copy A: high -> low at t0
 VRA RGA 0 pwl(0 {vdd} {t0} {vdd} {t0+1u} 0)
 RRA RGA RANGEA 10k
@@ -37,6 +37,7 @@ RSNA SNA SUMNA 80k
 CHPA GOA XA 20p
 RHPA XA VREF 80meg
 CGOA GOA 0 2p
+
 * copy B: low -> high at t0
 VRB RGB 0 pwl(0 0 {t0} 0 {t0+1u} {vdd})
 RRB RGB RANGEB 10k
@@ -53,6 +54,9 @@ CGOB GOB 0 2p
 * times the pseudo-resistors' and switches' real currents, and hide their drift
 .option gmin=1e-17 method=gear
 
+* Printed, with times from the edge: max |GO - VREF| from 50 to 250 ms; max |X - X(200 ms)|
+* from 50 to 200 ms (the specification's settle figure, here before the buffer); the
+* reset pulse that the edge starts; GO - VREF just before the edge and at the end.
 .control
 set num_threads=1
 save v(GOA) v(GOB) v(XA) v(XB) v(VREF) v(XGA.S) v(XGB.S)

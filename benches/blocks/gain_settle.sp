@@ -1,15 +1,9 @@
 * gain_settle: settles the gain-stage bench circuit from zero charge and writes its node
-* voltages as .nodeset lines (gain_ns.inc in the run folder) for gain_ac.sp,
-* gain_loop.sp and gain_noise.sp.
-* Why: XN and XP are held at DC only by femtoampere pseudo-resistors inside a loop of
-* ~1e8 gain; from a cold start the operating-point search (gmin and source stepping)
-* folds and fails at some corners. In the reset mode (FS high: XP tied to VREF, XN to
-* FB, the OTA a follower) the operating point is well posed; the transient then
-* releases FS at 1 ms as the chip does, and its end state at 5 ms is a starting point
-* from which the normal-mode operating point converges (at slow_cold and slow_hot the
-* reset-mode search also fails and ngspice's transient operating point supplies the
-* start; the 1 ms of reset that follows makes the end state the same).
-* Run it first, at the same corner (same .lib section), in the same run folder.
+* ---------------------------------------------------------------------------------------
+* gain_settle.sp  start values for the gain-stage decks
+* ---------------------------------------------------------------------------------------
+* Run it first, at the same corner (same .lib section), in the same run folder, for
+* gain_ac.sp, gain_loop.sp and gain_noise.sp.
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/gain.spice
@@ -19,7 +13,16 @@
 .control
 set num_threads=1
 save v(GOH1) v(GOL1) v(VREF)
+
 * operating point in the reset mode: FS high at DC for this run only
+* XN and XP are held at DC only by femtoampere pseudo-resistors inside a loop of ~1e8
+* gain, so from a cold start the operating-point search (gmin and source stepping) folds
+* and fails at some corners. In the reset mode (FS high: XP tied to VREF, XN to FB, the
+* OTA a follower) the operating point is well posed; the transient then releases FS at
+* 1 ms as the chip does, and its end state at 5 ms is a starting point from which the
+* normal-mode operating point converges. At slow_cold and slow_hot the reset-mode search
+* also fails and ngspice's transient operating point supplies the start; the 1 ms of
+* reset that follows makes the end state the same.
 alter VFS dc=$&@VDD[dc]
 alter VFSB dc=0
 tran 10u 5m 0 20u
@@ -31,6 +34,8 @@ let tend = time[nn]
 echo "settle_end_s = $&tend"
 echo "go_minus_vref_high_5ms_mv = $&goh"
 echo "go_minus_vref_low_5ms_mv = $&gol"
+
+* node voltages as .nodeset lines in gain_ns.inc
 wrnodev gain_settle.ic
 shell cp gain_settle.ic gain_ns.inc
 shell sed -i s/^.ic/.nodeset/ gain_ns.inc

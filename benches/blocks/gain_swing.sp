@@ -1,15 +1,12 @@
 * gain_swing: linearity of GO at 1 kHz: +-0.5 V and +-0.8 V in low range, +-0.5 V in high range
-* Design-aid block bench. Three copies of the gain stage: A low range, 0.5 V peak at GO;
-* B low range, 0.8 V peak; C high range, 0.5 V peak. SUMP/SUMN through 80 kohm from
-* 0.7 V sources carrying opposite halves of a 1 kHz sine (differential peak = target /
-* gain, gain from gain_ac.sp at tt). Loads as in gain_ac.sp (20 pF / 80 Mohm, 2 pF).
-* Start: operating point with FS high (reset mode), FS released at 1 ms, signal from
-* 5 ms; harmonics 1-5 of GO from 10 ms to 15 ms (five periods) give the THD.
-* (As in gain_range.sp, the slow corners start from ngspice's transient operating point.)
+* ---------------------------------------------------------------------------------------
+* gain_swing.sp  linearity of GO at 1 kHz
+* ---------------------------------------------------------------------------------------
 .lib corners.lib tt
 .include biasstub.spice
 .include ../../spice/gain.spice
 .param fs=1k
+* differential peak = target / gain, gains from gain_ac.sp at tt
 .param ampa={0.5/28.96} ampb={0.8/28.96} ampc={0.5/283.5}
 
 VDD VDD 0 {vdd}
@@ -18,13 +15,18 @@ VTOP ITOP 0 1.5
 * 1 Gohm helpers on the stub's mirror gates (see gain_tb_circuit.sp)
 RBN VBN 0 1g
 RBP VBP VDD 1g
+* operating point with FS high (reset mode), FS released at 1 ms; as in gain_range.sp the
+* slow corners start from ngspice's transient operating point
 VFS FS 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 VFSB FSB 0 pwl(0 0 1m 0 1.001m {vdd})
 VRH RGH 0 {vdd}
 RRH RGH RANGEH 10k
 VRL RGL 0 0
 RRL RGL RANGEL 10k
-* copy A
+
+* SUMP/SUMN through 80 kohm from 0.7 V sources carrying opposite halves of a 1 kHz sine
+* from 5 ms; loads as in gain_ac.sp (20 pF / 80 Mohm, 2 pF)
+* copy A: low range, 0.5 V peak at GO
 XGA VDD 0 SUMPA SUMNA RANGEL GOA GOA VREF FS FSB VBN VBNC VBP VBPC gain
 VSPA SPA 0 sin(0.7 {ampa/2} {fs} 5m)
 VSNA SNA 0 sin(0.7 {-ampa/2} {fs} 5m)
@@ -33,7 +35,8 @@ RSNA SNA SUMNA 80k
 CHPA GOA XA 20p
 RHPA XA VREF 80meg
 CGOA GOA 0 2p
-* copy B
+
+* copy B: low range, 0.8 V peak
 XGB VDD 0 SUMPB SUMNB RANGEL GOB GOB VREF FS FSB VBN VBNC VBP VBPC gain
 VSPB SPB 0 sin(0.7 {ampb/2} {fs} 5m)
 VSNB SNB 0 sin(0.7 {-ampb/2} {fs} 5m)
@@ -42,7 +45,8 @@ RSNB SNB SUMNB 80k
 CHPB GOB XB 20p
 RHPB XB VREF 80meg
 CGOB GOB 0 2p
-* copy C
+
+* copy C: high range, 0.5 V peak
 XGC VDD 0 SUMPC SUMNC RANGEH GOC GOC VREF FS FSB VBN VBNC VBP VBPC gain
 VSPC SPC 0 sin(0.7 {ampc/2} {fs} 5m)
 VSNC SNC 0 sin(0.7 {-ampc/2} {fs} 5m)
@@ -59,6 +63,9 @@ set num_threads=1
 save v(GOA) v(GOB) v(GOC) v(VREF)
 tran 2u 15m 0 2u
 echo "---- gain_swing results ----"
+
+* harmonics 1-5 of GO over 10-15 ms (five periods) give the THD
+* copy A
 let g = v(GOA) - v(VREF)
 meas tran pkA max g from=10m to=15m
 meas tran nkA min g from=10m to=15m
@@ -90,6 +97,8 @@ echo "low_0v5_fund_peak_v = $&a1"
 echo "low_0v5_go_max_minus_vref_v = $&pkv"
 echo "low_0v5_go_min_minus_vref_v = $&nkv"
 echo "low_0v5_thd_pct = $&thd"
+
+* copy B
 let g = v(GOB) - v(VREF)
 meas tran pkB max g from=10m to=15m
 meas tran nkB min g from=10m to=15m
@@ -121,6 +130,8 @@ echo "low_0v8_fund_peak_v = $&a1"
 echo "low_0v8_go_max_minus_vref_v = $&pkv"
 echo "low_0v8_go_min_minus_vref_v = $&nkv"
 echo "low_0v8_thd_pct = $&thd"
+
+* copy C
 let g = v(GOC) - v(VREF)
 meas tran pkC max g from=10m to=15m
 meas tran nkC min g from=10m to=15m

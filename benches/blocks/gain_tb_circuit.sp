@@ -1,15 +1,8 @@
-* gain_tb_circuit: the bench circuit shared by gain_settle.sp, gain_ac.sp, gain_loop.sp and
-* gain_noise.sp (included after the corner, biasstub.spice and spice/gain.spice).
-* Four copies of the gain stage: H1, H2 in high range (RANGE = VDD through 10 kohm),
-* L1, L2 in low range (RANGE = VSS through 10 kohm). In each copy a 0 V source Vi sits
-* between GO (a) and FB (b) and a current source Ii injects into FB, for Tian's
-* loop-gain runs (1: Vi ac 1; 2: Ii ac 1); with both at ac 0, FB = GO.
-* SUMP/SUMN: 80 kohm (the summer's diode loads) from 0.7 V sources VSP/VSN, which
-* carry the test signal when a deck sets their ac magnitude.
-* GO load: 20 pF into a node held by 80 Mohm to VREF (the buffer's high-pass), 2 pF.
-* FS has a DC value (off, used by .op/.ac/.noise) and a waveform used only by the
-* settling transient of gain_settle.sp, which starts from an operating point with FS
-* held high (the reset mode) and releases it at 1 ms (the stage follows ~0.9 ms later).
+* ---------------------------------------------------------------------------------------
+* gain_tb_circuit.sp  bench circuit shared by the gain-stage decks
+* ---------------------------------------------------------------------------------------
+* Included after the corner, biasstub.spice and spice/gain.spice by gain_settle.sp,
+* gain_ac.sp, gain_loop.sp and gain_noise.sp.
 
 VDD VDD 0 {vdd}
 XB VDD 0 VBN VBNC VBP VBPC ITOP VREF VB FSX FSBX biasstub
@@ -19,7 +12,9 @@ VTOP ITOP 0 1.5
 * first Newton step at VBN diverges (NaN) and the operating point search starts badly
 RBN VBN 0 1g noisy=0
 RBP VBP VDD 1g noisy=0
-* fast-settle from the bench (DC value: off)
+* fast-settle from the bench: the DC value (off) serves .op, .ac and .noise; the waveform
+* serves only gain_settle.sp's transient, which starts with FS held high (the reset mode)
+* and releases it at 1 ms (the stage follows ~0.9 ms later)
 VFS FS 0 dc 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 VFSB FSB 0 dc {vdd} pwl(0 0 1m 0 1.001m {vdd})
 * RANGE levels through 10 kohm
@@ -28,7 +23,13 @@ RRGH RGH RANGEH 10k noisy=0
 VRGL RGL 0 dc 0
 RRGL RGL RANGEL 10k noisy=0
 
-* ---- copy H1 ----
+* Four copies: H1, H2 in high range, L1, L2 in low range. SUMP/SUMN: 80 kohm (the
+* summer's diode loads) from 0.7 V sources VSP/VSN, which carry the test signal when a
+* deck sets their ac magnitude. GO load: 20 pF into a node held by 80 Mohm to VREF (the
+* buffer's high-pass), and 2 pF. In each copy a 0 V source Vi sits between GO (a) and
+* FB (b) and a current source Ii injects into FB, for Tian's loop-gain runs (1: Vi ac 1;
+* 2: Ii ac 1); with both at ac 0, FB = GO.
+* copy H1
 VDDH1 VDDH1 0 {vdd}
 XGH1 VDDH1 0 SUMPH1 SUMNH1 RANGEH GOH1 FBH1 VREF FS FSB VBN VBNC VBP VBPC gain
 VSPH1 SPH1 0 dc 0.7 ac 0
@@ -40,7 +41,8 @@ RHPH1 XH1 VREF 80meg noisy=0
 CGOH1 GOH1 0 2p
 ViH1 FBH1 GOH1 dc 0 ac 0
 IiH1 0 FBH1 dc 0 ac 0
-* ---- copy H2 ----
+
+* copy H2
 VDDH2 VDDH2 0 {vdd}
 XGH2 VDDH2 0 SUMPH2 SUMNH2 RANGEH GOH2 FBH2 VREF FS FSB VBN VBNC VBP VBPC gain
 VSPH2 SPH2 0 dc 0.7 ac 0
@@ -52,7 +54,8 @@ RHPH2 XH2 VREF 80meg noisy=0
 CGOH2 GOH2 0 2p
 ViH2 FBH2 GOH2 dc 0 ac 0
 IiH2 0 FBH2 dc 0 ac 0
-* ---- copy L1 ----
+
+* copy L1
 VDDL1 VDDL1 0 {vdd}
 XGL1 VDDL1 0 SUMPL1 SUMNL1 RANGEL GOL1 FBL1 VREF FS FSB VBN VBNC VBP VBPC gain
 VSPL1 SPL1 0 dc 0.7 ac 0
@@ -64,7 +67,8 @@ RHPL1 XL1 VREF 80meg noisy=0
 CGOL1 GOL1 0 2p
 ViL1 FBL1 GOL1 dc 0 ac 0
 IiL1 0 FBL1 dc 0 ac 0
-* ---- copy L2 ----
+
+* copy L2
 VDDL2 VDDL2 0 {vdd}
 XGL2 VDDL2 0 SUMPL2 SUMNL2 RANGEL GOL2 FBL2 VREF FS FSB VBN VBNC VBP VBPC gain
 VSPL2 SPL2 0 dc 0.7 ac 0

@@ -1,17 +1,21 @@
 * pseudo_r_gain: the gain stage's feedback pseudo-resistor alone, R at 0, 27 and 70 C
-* The element of spice/gain.spice (XRN1/XRN2, XRP1/XRP2): two off sg13_hv_pmos,
-* w = 0.3 um, l = 30 um, gate = source = well, drains joined. It sits at VDD/2 (VREF).
-* Small-signal R at zero bias from an AC analysis at 1 mHz (R = 1/Re(Y)); the current
-* at +-0.8 V across it (GO's largest swing) shows how far it stays from conducting.
-* The corner's MOS section and vdd come from the .lib line; temperature is swept here.
-* The currents are femtoamperes: abstol and gmin are lowered so that the solver's
-* tolerances and junction shunts are far below them.
+* ---------------------------------------------------------------------------------------
+* pseudo_r_gain.sp  the gain stage's feedback pseudo-resistor alone
+* ---------------------------------------------------------------------------------------
+* The corner's MOS section and vdd come from the .lib line; the temperature is swept here.
 .lib corners.lib tt
+* The currents are femtoamperes, so abstol and gmin are lowered until the solver's
+* tolerances and junction shunts are far below them.
 .option abstol=1e-19 gmin=1e-19
+
+* the element of spice/gain.spice (XRN1/XRN2, XRP1/XRP2)
 .subckt prg a b
 XR1 m a a a sg13_hv_pmos w=0.3u l=30u
 XR2 m b b b sg13_hv_pmos w=0.3u l=30u
 .ends prg
+
+* at VDD/2 (VREF); +-0.8 V across it is GO's largest swing, and the current there shows
+* how far it stays from conducting
 VB b 0 {vdd/2}
 VP p 0 dc {vdd/2} ac 1
 VL l 0 {vdd/2+0.8}
@@ -24,7 +28,9 @@ X4 mm b prg
 .control
 set num_threads=1
 echo "---- pseudo_r_gain results ----"
-* ---- 0 C ----
+* small-signal R at zero bias from an AC analysis at 1 mHz, R = 1/Re(Y)
+
+* 0 C
 option temp=0
 op
 let ipl = -1e15*i(VL)
@@ -37,7 +43,8 @@ let rt = r/1e12
 let fc = 1/(2*pi*r*50e-15)
 echo "r_0c_tohm = $&rt"
 echo "corner_on_c0_0c_hz = $&fc"
-* ---- 27 C ----
+
+* 27 C
 option temp=27
 op
 let ipl = -1e15*i(VL)
@@ -50,7 +57,8 @@ let rt = r/1e12
 let fc = 1/(2*pi*r*50e-15)
 echo "r_27c_tohm = $&rt"
 echo "corner_on_c0_27c_hz = $&fc"
-* ---- 70 C ----
+
+* 70 C
 option temp=70
 op
 let ipl = -1e15*i(VL)

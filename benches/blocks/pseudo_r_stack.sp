@@ -1,23 +1,25 @@
 * pseudo_r_stack: the stack's gate pseudo-resistor (stack_pr in spice/stack.spice) at
-* 0, 27 and 70 C (design aid). R is measured with +-10 mV across it at two levels (the
-* pair 3 PMOS gate level ~0.35 V and the pair 1 NMOS gate level ~VDD - 0.15 V) and the
-* corner it makes on a gate node (135 pF Cin + ~19 pF of the gate) is printed against
-* the budget (<= 0.02 Hz at 27 C, <= 0.1 Hz at 70 C). A second part holds a gate node
-* only by the pseudo-resistor with an off fast-settle switch beside it, as in the stack,
-* and prints the gate's DC offset from its level (switch junction leakage x R).
+* ---------------------------------------------------------------------------------------
+* pseudo_r_stack.sp  the stack's gate pseudo-resistor at 0, 27 and 70 C
+* ---------------------------------------------------------------------------------------
 * Corner: change the .lib section (the temperature is swept here).
 .lib corners.lib tt
 .include ../../spice/stack.spice
 
 Vdd vdd 0 {vdd}
-* part 1: R at the 0.35 V level (B = A + dv) and near VDD (A = VDD - 0.15)
+* part 1: R with +-10 mV across it at the pair 3 PMOS gate level (0.35 V) and the pair 1
+* NMOS gate level (VDD - 0.15 V); the corner it makes on a gate node (135 pF Cin + ~19 pF
+* of the gate) is printed against the budget, <= 0.02 Hz at 27 C and <= 0.1 Hz at 70 C
 Vlo alo 0 0.35
 Vdlo blo alo 0.01
 Xplo alo blo stack_pr
 Vhi ahi 0 {vdd-0.15}
 Vdhi bhi ahi 0.01
 Xphi ahi bhi stack_pr
-* part 2: gate nodes held by the pseudo-resistor only, with an off switch beside it
+
+* part 2: gate nodes held by the pseudo-resistor only, with an off fast-settle switch
+* beside it as in the stack; the gate's DC offset from its level is the switch's junction
+* leakage times R
 * NMOS switch at the 0.35 V level (gate FS = VSS), PMOS switch at VDD - 0.15 (gate FSB = VDD,
 * well at the level)
 Vl3 l3 0 0.35

@@ -1,9 +1,8 @@
 * stack_ac: differential gain of each pair and of the three summed, at 1 kHz, and the
-* -3 dB points of each pair (design aid). Input: 1 V differential through the 200 ohm
-* source resistors (INP +0.5, INN -0.5); each output loaded by the summer's 2 pF.
-* The lower -3 dB point printed here is set by the bench's DC-convergence aid (1 Gohm on
-* ~154 pF, ~1 Hz); the block's own lower corner is the pseudo-resistor's, far below
-* (pseudo_r_stack.sp). Corner: change the .lib section.
+* ---------------------------------------------------------------------------------------
+* stack_ac.sp  gain of each stacked pair and of their sum
+* ---------------------------------------------------------------------------------------
+* Corner: change the .lib section.
 .lib corners.lib tt
 .include ../../spice/stack.spice
 .include biasstub.spice
@@ -23,12 +22,14 @@ Rsp  sp inp 200
 Rsn  sn inn 200
 Xs   vdd 0 inp inn o1p o1n o2p o2n o3p o3n itop fs fsb cmo1 cmo2 cmo3 cmo1 cmo2 cmo3
 +    vbn vbnc vbp vbpc stack
+* the summer's 2 pF on each output
 Cl1p o1p 0 2p
 Cl1n o1n 0 2p
 Cl2p o2p 0 2p
 Cl2n o2n 0 2p
 Cl3p o3p 0 2p
 Cl3n o3n 0 2p
+
 * DC-convergence aid (bench only): a noiseless 1 Gohm from each gate to its replica
 * level (no DC current; 1e-3 of Cin's admittance at 1 kHz).
 RH1  xs.gp1a xs.lp1 1e9 noisy=0
@@ -52,6 +53,8 @@ RH12 xs.gn3b xs.ln3 1e9 noisy=0
 
 .control
 set num_threads=1
+
+* each pair's gain and the three summed, at 1 kHz
 ac dec 50 10m 100meg
 let a1 = v(o1p) - v(o1n)
 let a2 = v(o2p) - v(o2n)
@@ -79,6 +82,10 @@ let g3 = 10^(gain3_1k/20)
 let gs = 10^(gainsum_1k/20)
 let ph1_deg = 180/pi*ph1_1k
 print g1 g2 g3 gs gain1_1k gain2_1k gain3_1k gainsum_1k ph1_deg divp1_1k divn1_1k divn3_1k
+
+* each pair's -3 dB points. The lower one is set by the bench's DC-convergence aid
+* (1 Gohm on ~154 pF, ~1 Hz); the block's own lower corner is the pseudo-resistor's, far
+* below (pseudo_r_stack.sp).
 let l1 = gain1_1k - 3
 let l2 = gain2_1k - 3
 let l3 = gain3_1k - 3

@@ -1,8 +1,8 @@
 * stack_cm: input common-mode steps of +150 mV and -150 mV at t = 0 through the 200 ohm
-* source resistors (design aid, run at slow_cold). From 4 ms a 20 uV peak differential
-* 1 kHz tone rides on the step; 5 ms after the step each pair's 1 kHz gain (the tone's
-* fundamental over 5-7 ms) and each series device's drop are printed, with the same
-* figures for no step as a reference. Corner: change the .lib section.
+* ---------------------------------------------------------------------------------------
+* stack_cm.sp  the stack's gain after input common-mode steps
+* ---------------------------------------------------------------------------------------
+* Run at slow_cold; for another corner change the .lib section.
 .lib corners.lib slow_cold
 .include ../../spice/stack.spice
 .include biasstub.spice
@@ -17,7 +17,8 @@ XMit  dit  vbp  vdd vdd sg13_hv_pmos w=2u l=10u m=180
 XMitc itop vbpc dit vdd sg13_hv_pmos w=2u l=2u  m=180
 Vfs  fs  0 0
 Vfsb fsb 0 {vdd}
-* common-mode step (1 us edge) and the differential tone (10 uV on each side)
+* common-mode step at t = 0 (1 us edge) through the 200 ohm source resistors, and the
+* differential tone (10 uV on each side, 20 uV peak) from 4 ms
 Vcm  cm 0 PWL(0 0 1u {cmstep})
 Vtp  sp cm SIN(0 10u 1k 4m)
 Vtn  cm sn SIN(0 10u 1k 4m)
@@ -25,12 +26,14 @@ Rsp  sp inp 200
 Rsn  sn inn 200
 Xs   vdd 0 inp inn o1p o1n o2p o2n o3p o3n itop fs fsb cmo1 cmo2 cmo3 cmo1 cmo2 cmo3
 +    vbn vbnc vbp vbpc stack
+* the summer's 2 pF on each output
 Cl1p o1p 0 2p
 Cl1n o1n 0 2p
 Cl2p o2p 0 2p
 Cl2n o2n 0 2p
 Cl3p o3p 0 2p
 Cl3n o3n 0 2p
+
 * DC-convergence aid for the starting operating point (bench only): noiseless 10 Gohm
 * from each gate to its replica level. With ~144 pF per gate its time constant is 1.4 s,
 * so over the 7 ms run it lets < 0.5 % of the step leak from the gates.
@@ -56,6 +59,10 @@ RH12 xs.gn3b xs.ln3 1e10 noisy=0
 .control
 set num_threads=1
 save v(vdd) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(inp) v(inn) v(itop) v(xs.sn1) v(xs.sp2) v(xs.sn2) v(xs.sp3) v(xs.sn3) v(cmo1) v(cmo2) v(cmo3)
+
+* No step first, as the reference, then +150 mV and -150 mV. 5 ms after the step: each
+* pair's 1 kHz gain (the tone's fundamental over 5-7 ms), each series device's drop and
+* each pair's common-mode error.
 foreach st 0 0.15 -0.15
   alterparam cmstep=$st
   reset

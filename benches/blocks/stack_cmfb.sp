@@ -1,10 +1,7 @@
 * stack_cmfb: the three CMFB loops of the stacked input stage, by Tian's method (design aid).
-* Each loop is broken at CMOi -> SGi (the pair of ports joined in the top netlist) with the
-* other two closed. Between driver output a = CMOi and load input b = SGi:
-*   Vi b a DC 0 AC (1|0) and Ii 0 b DC 0 AC (0|1)
-* Run 1: Vi ac 1: v1 = v(b), i1 = -i(Vi). Run 2: Ii ac 1: v2 = v(b), i2 = -i(Vi).
-* D = 1/(i1 v2 - v1 i2), r = D (i2 + 1), T = (D - 1 - r)/(1 + r) (return ratio).
-* Prints, per loop: DC loop gain, crossover (|T| = 1) and phase margin 180 + arg(T).
+* ---------------------------------------------------------------------------------------
+* stack_cmfb.sp  return ratio of the three CMFB loops by Tian's method
+* ---------------------------------------------------------------------------------------
 * Corner: change the .lib section.
 .lib corners.lib tt
 .include ../../spice/stack.spice
@@ -24,19 +21,23 @@ Rsp  vin inp 200
 Rsn  vin inn 200
 Xs   vdd 0 inp inn o1p o1n o2p o2n o3p o3n itop fs fsb cmo1 cmo2 cmo3 sg1 sg2 sg3
 +    vbn vbnc vbp vbpc stack
+* the summer's 2 pF on each output
 Cl1p o1p 0 2p
 Cl1n o1n 0 2p
 Cl2p o2p 0 2p
 Cl2n o2n 0 2p
 Cl3p o3p 0 2p
 Cl3n o3n 0 2p
-* loop-break pairs (AC values set in .control)
+
+* loop-break pairs between the driver output a = CMOi and the load input b = SGi, the
+* ports that the top netlist joins; AC values set in .control
 V1 sg1 cmo1 DC 0 AC 0
 I1 0 sg1 DC 0 AC 0
 V2 sg2 cmo2 DC 0 AC 0
 I2 0 sg2 DC 0 AC 0
 V3 sg3 cmo3 DC 0 AC 0
 I3 0 sg3 DC 0 AC 0
+
 * DC-convergence aid (bench only): a noiseless 1 Gohm from each gate to its replica
 * level; no DC current flows in it, and it does not touch the CMFB loops.
 RH1  xs.gp1a xs.lp1 1e9 noisy=0
@@ -60,6 +61,11 @@ RH12 xs.gn3b xs.ln3 1e9 noisy=0
 
 .control
 set num_threads=1
+
+* Loop k broken, the other two closed. Run 1: Vk ac 1, v1 = v(b), i1 = -i(Vk). Run 2:
+* Ik ac 1, v2 and i2 alike. D = 1/(i1 v2 - v1 i2), r = D (i2 + 1), T = (D - 1 - r)/(1 + r)
+* is the return ratio. Printed per loop: the DC loop gain, the crossover (|T| = 1) and
+* the phase margin 180 + arg(T).
 foreach k 1 2 3
   alter V$k acmag=1
   alter I$k acmag=0

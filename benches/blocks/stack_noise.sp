@@ -1,7 +1,7 @@
 * stack_noise: input-referred noise density of the stacked input stage at 1 kHz, with the
-* 2 x 200 ohm source and without it (design aid). The output is the sum of the three
-* differential outputs (the summer adds them with equal weights), taken by a noiseless
-* bench E-source. Input-referred = output noise / |differential gain to that sum|.
+* ---------------------------------------------------------------------------------------
+* stack_noise.sp  input-referred noise of the stack at 1 kHz
+* ---------------------------------------------------------------------------------------
 * Corner: change the .lib section.
 .lib corners.lib tt
 .include ../../spice/stack.spice
@@ -22,13 +22,17 @@ Rsp  sp inp 200
 Rsn  sn inn 200
 Xs   vdd 0 inp inn o1p o1n o2p o2n o3p o3n itop fs fsb cmo1 cmo2 cmo3 cmo1 cmo2 cmo3
 +    vbn vbnc vbp vbpc stack
+* the summer's 2 pF on each output
 Cl1p o1p 0 2p
 Cl1n o1n 0 2p
 Cl2p o2p 0 2p
 Cl2n o2n 0 2p
 Cl3p o3p 0 2p
 Cl3n o3n 0 2p
+* the sum of the three differential outputs, as the summer adds them (equal weights), by
+* a noiseless bench E-source
 Esum sum 0 value={v(o1p)-v(o1n)+v(o2p)-v(o2n)+v(o3p)-v(o3n)}
+
 * DC-convergence aid (bench only): noiseless 1 Gohm from each gate to its replica level
 * (no DC current; at 1 kHz 1e-3 of Cin's admittance, so the noise is unchanged).
 RH1  xs.gp1a xs.lp1 1e9 noisy=0
@@ -56,14 +60,18 @@ set num_threads=1
 ac lin 1 1k 1k
 let adiff = mag(v(sum))/2
 let gain_sum_1k = adiff
-* with the 200 ohm source resistors (noisy)
+
+* with the 200 ohm source resistors (noisy); input-referred = output noise / |gain to
+* the sum|
 noise v(sum) Vd lin 1 1k 1k
 let on_1k = onoise_spectrum
 let in_1k_nv = 1e9*on_1k/ac1.gain_sum_1k
+
 * 4kT(400 ohm) of the source alone, for reference
 let src_nv = 1e9*sqrt(4*1.380649e-23*(273.15+27)*400)
 let gain_sum_1k = ac1.gain_sum_1k
 print gain_sum_1k in_1k_nv src_nv
+
 * without the source's noise: the same resistors made noiseless
 alter Rsp noisy=0
 alter Rsn noisy=0

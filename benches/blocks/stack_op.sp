@@ -1,6 +1,7 @@
 * stack_op: operating point of the stacked input stage (design aid).
-* Prints node levels, each main device's drain-source voltage and saturation margin
-* (|vds| - |vdss|), each series device's drop, the CMFB levels and the stack's current.
+* ---------------------------------------------------------------------------------------
+* stack_op.sp  operating point of the stacked input stage
+* ---------------------------------------------------------------------------------------
 * Corner: change the .lib section (tt, slow_cold, slow_hot, fast_cold, fast_hot).
 .lib corners.lib tt
 .include ../../spice/stack.spice
@@ -32,6 +33,7 @@ Cl2p o2p 0 2p
 Cl2n o2n 0 2p
 Cl3p o3p 0 2p
 Cl3n o3n 0 2p
+
 * DC-convergence aid (bench only): with the 12 gates held only by pseudo-resistors
 * (1e12-1e14 ohm) Newton cannot settle the gate nodes and the operating point fails.
 * A noiseless 1 Gohm from each gate to its replica level carries no DC current (the
@@ -58,6 +60,8 @@ RH12 xs.gn3b xs.ln3 1e9 noisy=0
 .control
 set num_threads=1
 op
+
+* source nodes, output common modes and spans
 let sp1 = v(itop)
 let sn1 = v(xs.sn1)
 let sp2 = v(xs.sp2)
@@ -81,6 +85,8 @@ let gn1_below_vdd = v(vdd) - v(xs.ln1)
 print sp1 sn1 sp2 sn2 sp3 sn3 out1cm out2cm out3cm span1 span2 span3
 print out1_diff_mv out2_diff_mv out3_diff_mv cm1_err_mv cm2_err_mv cm3_err_mv
 print itop_headroom gn1_below_vdd
+
+* replica levels
 let lp1 = v(xs.lp1)
 let ln1 = v(xs.ln1)
 let lp2 = v(xs.lp2)
@@ -94,6 +100,8 @@ let rep_vc = v(xs.vc)
 let rep_vd = v(xs.vd)
 let rep_ve = v(xs.ve)
 print lp1 ln1 lp2 ln2 lp3 ln3 rep_tp rep_ua rep_ub rep_vc rep_vd rep_ve
+
+* series devices' drops and the CMFB outputs
 let drop1 = sn1 - sp2
 let drop2 = sn2 - sp3
 let drop3 = sn3
@@ -101,6 +109,7 @@ let sg1 = v(cmo1)
 let sg2 = v(cmo2)
 let sg3 = v(cmo3)
 print drop1 drop2 drop3 sg1 sg2 sg3
+
 * main devices: drain-source voltage and margin to saturation (|vds| - |vdss|)
 let vsd_p1a = sp1 - v(o1n)
 let vsd_p1b = sp1 - v(o1p)
@@ -122,6 +131,8 @@ let satm_n2a = @n.xs.xn2a.nsg13_hv_nmos[vds] - @n.xs.xn2a.nsg13_hv_nmos[vdss]
 let satm_p3a = abs(@n.xs.xp3a.nsg13_hv_pmos[vds]) - abs(@n.xs.xp3a.nsg13_hv_pmos[vdss])
 let satm_n3a = @n.xs.xn3a.nsg13_hv_nmos[vds] - @n.xs.xn3a.nsg13_hv_nmos[vdss]
 print satm_p1a satm_n1a satm_p2a satm_n2a satm_p3a satm_n3a
+
+* input devices' gm
 let gm_p1 = @n.xs.xp1a.nsg13_hv_pmos[gm]
 let gm_n1 = @n.xs.xn1a.nsg13_hv_nmos[gm]
 let gm_p2 = @n.xs.xp2a.nsg13_hv_pmos[gm]
@@ -129,6 +140,7 @@ let gm_n2 = @n.xs.xn2a.nsg13_hv_nmos[gm]
 let gm_p3 = @n.xs.xp3a.nsg13_hv_pmos[gm]
 let gm_n3 = @n.xs.xn3a.nsg13_hv_nmos[gm]
 print gm_p1 gm_n1 gm_p2 gm_n2 gm_p3 gm_n3
+
 * unit-cell compliance: sinks (LP1, LP2, CMFB1/2 tails) >= 0.45 V,
 * sources (LN2, LN3, CMFB3 tail) <= VDD - 0.45 V
 let usink_lp1 = lp1
@@ -139,6 +151,7 @@ let usrc_ln2_margin = v(vdd) - ln2
 let usrc_ln3_margin = v(vdd) - ln3
 let usrc_cmfb3_tail_margin = v(vdd) - v(xs.t3)
 print usink_lp1 usink_lp2 usink_cmfb1_tail usink_cmfb2_tail usrc_ln2_margin usrc_ln3_margin usrc_cmfb3_tail_margin
+
 * currents: ITOP, the stack's own supply pin, and the total the stack draws
 let i_itop_ua = 1e6*i(Vit)
 let i_vddpin_ua = 1e6*i(Vpr)

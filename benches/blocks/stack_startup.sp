@@ -1,14 +1,14 @@
 * stack_startup: power-up of the stacked input stage from zero charge (design aid).
-* VDD ramps 0 -> vdd in 1 ms (uic); FS is high (FSB low) for the first 15 ms from an
-* ideal bench source, then released with 10 us edges. At 1 s the deck prints each pair's
-* |output common mode - its mid-span reference| in mV, each series device's drop and the
-* stack's current. Corner: change the .lib section (run at tt, slow_cold and fast_hot at
-* least).
+* ---------------------------------------------------------------------------------------
+* stack_startup.sp  power-up of the stack from zero charge
+* ---------------------------------------------------------------------------------------
+* Corner: change the .lib section; run it at tt, slow_cold and fast_hot at least.
 .lib corners.lib tt
 .include ../../spice/stack.spice
 .include biasstub.spice
 .option method=gear reltol=1e-4
 
+* VDD ramps from zero charge in 1 ms (uic)
 Vdd  vdd 0 PWL(0 0 1m {vdd})
 Vpr  vdd vdds 0
 Xb   vdd 0 vbn vbnc vbp vbpc itopi vref vb fsi fsbi biasstub
@@ -17,7 +17,7 @@ Vitd itopi 0 0
 XMit  dit   vbp  vdd vdd sg13_hv_pmos w=2u l=10u m=180
 XMitc itopc vbpc dit vdd sg13_hv_pmos w=2u l=2u  m=180
 Vit  itopc itop 0
-* fast-settle: FS follows VDD for 15 ms, then falls; FSB is its complement
+* fast-settle: FS follows VDD for 15 ms, then falls in 10 us; FSB is its complement
 Bfs  fs  0 V = { time < 15m ? v(vdd) : (time < 15.01m ? v(vdd)*(15.01m - time)/10u : 0) }
 Bfsb fsb 0 V = { v(vdd) - v(fs) }
 Vin  vin 0 0
@@ -36,6 +36,9 @@ Cl3n o3n 0 2p
 set num_threads=1
 save v(vdd) v(fs) v(itop) v(xs.sn1) v(xs.sp2) v(xs.sn2) v(xs.sp3) v(xs.sn3) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(cmo1) v(cmo2) v(cmo3) i(Vit) i(Vpr)
 tran 10u 1 0 200u uic
+
+* at 1 s (and 20 ms): each pair's |output common mode - its mid-span reference|, each
+* series device's drop and the stack's current
 let cm1 = (v(o1p)+v(o1n))/2 - (v(itop)+v(xs.sn1))/2
 let cm2 = (v(o2p)+v(o2n))/2 - (v(xs.sp2)+v(xs.sn2))/2
 let cm3 = (v(o3p)+v(o3n))/2 - (v(xs.sp3)+v(xs.sn3))/2

@@ -1,2 +1,5 @@
-* start values: written into the run folder by engafe/bench.py from the run's own power-up
+* ---------------------------------------------------------------------------------------
+* nodeset.spice  start values from the run's own power-up
+* ---------------------------------------------------------------------------------------
+* engafe/bench.py writes start.inc into the run folder
 .include start.inc

@@ -1,116 +1,134 @@
 # eng_afe: blocks, ports and the bias contract
 
-What each block of `spice/` takes and gives. The top netlist `spice/eng_afe.spice` wires
-the five blocks exactly as below. Figures marked ~ are hand estimates, not simulations.
-Kit: IHP SG13G2, sg13_hv devices only; rppd, rhigh, cap_cmim and cparasitic from the kit.
+The front end is built from the five blocks of `spice/`, and the top netlist
+`spice/eng_afe.spice` wires them exactly as described here. Every device is an sg13_hv
+device of IHP SG13G2, and rppd, rhigh, cap_cmim and cparasitic come from the kit. Figures
+marked ~ are estimates, not simulations.
 
-## Supply and corners
+## 1. Supply and corners
 
-VDD 3.0 to 3.6 V (regulated), VSS = 0, 0 to 70 C. The five corners are the lock's:
-tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, 0 C), slow_hot (ss, wcs, 3.0 V, 70 C),
-fast_cold (ff, bcs, 3.6 V, 0 C), fast_hot (ff, bcs, 3.6 V, 70 C).
+VDD is 3.0 to 3.6 V (regulated) and VSS is 0, over 0 to 70 C. The five corners are those
+of the lock, as the following table lists.
 
-## Bias lines (made in `bias`, used by every block)
+| corner | devices | resistors and capacitors | VDD | temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 27 C |
+| slow_cold | ss | wcs | 3.0 V | 0 C |
+| slow_hot | ss | wcs | 3.0 V | 70 C |
+| fast_cold | ff | bcs | 3.6 V | 0 C |
+| fast_hot | ff | bcs | 3.6 V | 70 C |
 
-A block makes its own currents from two unit cascode cells and these four lines only:
+## 2. Bias lines
 
-| cell | devices (k = multiple, by `m=k`) | gives |
+The bias lines are made in `bias` and used by every block. A block makes its own currents
+from two unit cascode cells and these four lines only. The unit cells are given in the
+following table, where k is the multiple written as `m=k`.
+
+| cell | devices | gives |
 |---|---|---|
 | NMOS unit sink | `XMN d VBN VSS VSS sg13_hv_nmos w=1u l=10u m=k` and `XMNC out VBNC d VSS sg13_hv_nmos w=1u l=2u m=k` | k x 0.1 uA into `out`, for out >= VSS + 0.45 V |
 | PMOS unit source | `XMP d VBP VDD VDD sg13_hv_pmos w=2u l=10u m=k` and `XMPC out VBPC d VDD sg13_hv_pmos w=2u l=2u m=k` | k x 0.1 uA out of `out`, for out <= VDD - 0.45 V |
 
-VBNC sits about 0.25 V above VBN and VBPC about 0.25 V below VBP (wide-swing cascode).
-Devices that must match each other are separate instances (an `m` copy shares one mismatch
-draw).
+VBNC sits about 0.25 V above VBN and VBPC about 0.25 V below VBP (a wide-swing cascode).
+Devices that must match each other are separate instances, because an `m` copy shares one
+mismatch draw.
 
-Other outputs of `bias`:
+The other outputs of `bias` are listed in the following table.
 
-| pin | what |
+| pin | function |
 |---|---|
 | ITOP | 18 uA (+-3%) out of `bias` into the stack's top node, for that node from 1.0 V up to VDD - 0.30 V |
 | VREF | ~VDD/2, the gain stage's reference (a gate, a pseudo-resistor and the far plates of its capacitors) |
-| VB | ~0.3 VDD, the buffer's high-pass bias node (one rhigh end), from a ladder of its own: a ladder shared with VREF closed a positive loop around the gain stage through the buffer's high-pass |
-| FS, FSB | fast-settle: FS = VDD and FSB = VSS for 10 to 20 ms after VDD first rises above ~2.5 V, then FS = VSS, FSB = VDD; rail to rail, edges under 10 us |
+| VB | ~0.3 VDD, the buffer's high-pass bias node (one rhigh end), from a ladder of its own, because a ladder shared with VREF closed a positive loop around the gain stage through the buffer's high-pass |
+| FS, FSB | fast-settle. FS = VDD and FSB = VSS for 10 to 20 ms after VDD first rises above ~2.5 V, then FS = VSS and FSB = VDD, rail to rail with edges under 10 us |
 
-## Current budget (tt, 3.3 V, 27 C), total 30 uA including IBIAS
+## 3. Current budget
+
+The budget at tt (3.3 V, 27 C) is 30 uA in total, IBIAS included. The following table
+gives each block's share in uA.
 
 | block | current |
 |---|---|
 | IBIAS (the bench's reference, counted) | 1.0 |
-| stack: ITOP | 18.0 |
-| stack: replicas and CMFB amplifiers | <= 1.2 |
+| stack, ITOP | 18.0 |
+| stack, replicas and CMFB amplifiers | <= 1.2 |
 | summer | <= 2.5 |
 | gain | <= 2.5 (tail 2.0, output 0.5) |
 | buffer | <= 1.0 |
-| bias: mirrors, VREF/VB ladder, fast-settle | <= 1.0 |
+| bias (mirrors, VREF/VB ladder, fast-settle) | <= 1.0 |
 | total | <= 27.2 |
 
-## stack (`spice/stack.spice`)
+## 4. stack (`spice/stack.spice`)
 
     .subckt stack VDD VSS INP INN OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N ITOP FS FSB
     +             CMO1 CMO2 CMO3 SG1 SG2 SG3 VBN VBNC VBP VBPC
 
-Three complementary pairs in series between ITOP (top) and VSS. Pair i: PMOS pair (sources
-S_Pi, wells tied to S_Pi), NMOS pair (sources S_Ni, bulk VSS), drains joined at OUTiP/OUTiN,
-rppd loads OUTiP-Mi-OUTiN whose midpoint Mi is the common-mode sense. Below S_Ni a series
-device carries the whole current to S_P(i+1) (to VSS for i = 3), its gate SGi driven by the
-CMFB amplifier of pair i, whose output is CMOi. CMOi and SGi are joined in the top netlist
-only; the loop_cmfb bench breaks the loop there. Every gate is AC-coupled from INP/INN by
-its own cap_cmim (12 in all) and held at a replica bias level through a pseudo-resistor; FS
-closes hv switches that tie each gate to its bias level.
+Three complementary pairs are placed in series between ITOP (top) and VSS. In pair i the
+PMOS pair has its sources at S_Pi with its wells tied to S_Pi, and the NMOS pair has its
+sources at S_Ni with its bulk at VSS. The drains are joined at OUTiP and OUTiN, and rppd
+loads run OUTiP-Mi-OUTiN, whose midpoint Mi is the common-mode sense. Below S_Ni a series
+device carries the whole current to S_P(i+1), or to VSS for i = 3. Its gate SGi is driven
+by the CMFB amplifier of pair i, whose output is CMOi. CMOi and SGi are joined in the top
+netlist only, and the loop_cmfb bench breaks the loop there. Every gate is AC-coupled from
+INP or INN by its own cap_cmim (12 in all) and held at a replica bias level through a
+pseudo-resistor. FS closes hv switches that tie each gate to its bias level.
 
-Gain of each pair ~20 (input divider included); the CMFB reference of pair i is the middle
-of its own span (two equal rhigh between S_Pi and S_Ni). Level plan at 3.0 V, ss, 0 C (~):
+The gain of each pair is ~20, input divider included. The CMFB reference of pair i is the
+middle of its own span (two equal rhigh between S_Pi and S_Ni). The following table gives
+the level plan at 3.0 V, ss, 0 C (~).
 
 | node | level | set by |
 |---|---|---|
-| S_P1 | VDD - 0.45 | pair 1 PMOS replica, its source 0.45 V below VDD: ITOP's 0.30 V of headroom plus 0.15 V so that S_P1 can follow a +150 mV input common mode |
+| S_P1 | VDD - 0.45 | pair 1 PMOS replica, its source 0.45 V below VDD (ITOP's 0.30 V of headroom plus 0.15 V so that S_P1 can follow a +150 mV input common mode) |
 | gates of pair 1 NMOS | VDD - ~0.05 | pair 1 NMOS replica, drain and gate near VDD |
 | S_N1 | VDD - 0.05 - Vgs_n(Vsb ~1.9) ~ 1.93 | |
 | S_P2 | S_N1 - 0.10 | series device 1 (PMOS, triode, well tied to S_N1) |
-| S_N3 | 0.30 | series device 3 (NMOS to VSS, its own replica level); authority to follow the input common mode by +-150 mV |
+| S_N3 | 0.30 | series device 3 (NMOS to VSS, its own replica level), with the authority to follow the input common mode by +-150 mV |
 | S_P3 | gate bias ~0.35 + Vsg ~ 1.07 | pair 3 PMOS replica |
 | S_N2 | S_P3 + 0.10 | series device 2 (NMOS, triode) |
 | pair 2 | takes the spare, which grows with VDD | |
 
-## summer (`spice/summer.spice`)
+## 5. summer (`spice/summer.spice`)
 
     .subckt summer VDD VSS OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N SUMP SUMN FS FSB VBN VBNC VBP VBPC
 
-Own gain 1.98 (0.66 per pair, a current ratio). Coupling capacitors Cc inside. Loaded by the
-gain stage's input capacitors Cin3 (14.5 pF on each of SUMP and SUMN).
+The summer's own gain is 1.98 (0.66 per pair, a current ratio). The coupling capacitors
+Cc are inside the block. The summer is loaded by the gain stage's input capacitors Cin3
+(14.5 pF on each of SUMP and SUMN).
 
-## gain (`spice/gain.spice`)
+## 6. gain (`spice/gain.spice`)
 
     .subckt gain VDD VSS SUMP SUMN RANGE GO FB VREF FS FSB VBN VBNC VBP VBPC
 
-Capacitive-feedback OTA: Cin3 = 290 C0 from SUMP to the OTA's inverting input and from SUMN
-to its non-inverting input; Cf = C0 = 50 fF (RANGE = VDD, high range, 290) or 10 C0 (RANGE =
-VSS, low range, 29) from FB to the inverting input and from VREF to the non-inverting one.
-FB is joined to GO in the top netlist only (the loop_gain bench breaks it there). A
-pseudo-resistor of >= 2 Tohm at 70 C across each Cf holds the DC level. FS ties the OTA's
-non-inverting input to VREF and shorts Cf while it is high, and for ~0.9 ms after (the
-gain stage releases after the stack and the summer), and for ~1 ms after each RANGE edge,
-so that a range change restarts GO from VREF instead of multiplying its offset by 10.
-GO drives the buffer.
+The gain stage is a capacitive-feedback OTA. Cin3 = 290 C0 runs from SUMP to the OTA's
+inverting input and from SUMN to its non-inverting input. Cf runs from FB to the inverting
+input and from VREF to the non-inverting one, and is C0 = 50 fF in high range (RANGE =
+VDD, gain 290) or 10 C0 in low range (RANGE = VSS, gain 29). FB is joined to GO in the top
+netlist only, and the loop_gain bench breaks it there. A pseudo-resistor of >= 2 Tohm at
+70 C across each Cf holds the DC level.
 
-## buffer (`spice/buffer.spice`)
+While FS is high, and for ~0.9 ms after, FS ties the OTA's non-inverting input to VREF and
+shorts Cf, so the gain stage releases after the stack and the summer. The same reset is
+applied for ~1 ms after each RANGE edge, so that a range change restarts GO from VREF
+instead of multiplying its offset by 10. GO drives the buffer.
+
+## 7. buffer (`spice/buffer.spice`)
 
     .subckt buffer VDD VSS GO OUT VB VBN VBNC VBP VBPC
 
-Chp (cap_cmim) from GO to the follower's gate, Rhp (rhigh) from that gate to VB: RC =
-1.6 ms (~100 Hz), the lower band edge. Class-A PMOS source follower (well tied to its
-source, OUT), 1 uA, into the bench's 5 pF.
+Chp (cap_cmim) runs from GO to the follower's gate and Rhp (rhigh) from that gate to VB.
+Their RC of 1.6 ms (~100 Hz) sets the lower band edge. A class-A PMOS source follower,
+with its well tied to its source OUT, drives the bench's 5 pF at 1 uA.
 
-## bias (`spice/bias.spice`)
+## 8. bias (`spice/bias.spice`)
 
     .subckt bias VDD VSS IBIAS ITOP VREF VB FS FSB VBN VBNC VBP VBPC
 
-IBIAS: 1 uA from the bench, sourced from VDD into the pin, into an NMOS cascode diode.
+IBIAS takes 1 uA from the bench, sourced from VDD into the pin, into an NMOS cascode diode.
 
-## Design-aid block benches
+## 9. Design-aid block benches
 
 `benches/blocks/` holds plain ngspice decks that simulate one block loaded by its next
-stage (`.lib corners.lib tt`, or another corner's section; `biasstub.spice` stands in for
-`bias`). They are design aids and feed the model; they are not signoff's benches. Run one
-with `cd benches/blocks && ngspice -b DECK.sp`.
+stage (`.lib corners.lib tt`, or another corner's section), with `biasstub.spice`
+standing in for `bias`. They are design aids and feed the model, and they are not
+signoff's benches. A deck is run with `cd benches/blocks && ngspice -b DECK.sp`.
