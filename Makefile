@@ -7,10 +7,10 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 CONFIG      := signoff/eng_afe.toml
 STACK       := signoff/stack.toml
-BENCHES     := ac noise cmrr settle isupply tone cmwin loop_cmfb loop_gain startup nef
+BENCHES     := ac noise cmrr settle isupply tone cmwin loop_cmfb loop_gain startup nef model
 BLOCK_DECKS := $(sort $(filter-out benches/blocks/gain_tb_%.sp,$(wildcard benches/blocks/*.sp)))
 
-.PHONY: all tt test pytest signoff pending blocks layout clean
+.PHONY: all tt test pytest signoff pending blocks layout clean model model-tt
 
 all: tt
 
@@ -70,3 +70,72 @@ build/layout/stack_pex.spice: build/layout/stack.gds layout/extract.tcl layout/p
 	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	@test -s build/layout/stack_magic.spice || { tail -5 build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/pex.py build/layout/stack_magic.spice spice/stack.spice $@
+
+# ---- behavioural model ---------------------------------------------------------------
+# The model bench compiles its own copy in each run folder; this one serves the records.
+MODEL_OSDI := build/model/eng_afe.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/eng_afe.va
+	@mkdir -p build/model
+	openvaf model/eng_afe.va -o $@
+
+# block runs, fit and model against transistors at tt; writes the card model.inc
+MODEL_RUN := build/signoff/eng_afe.sim.model/spec/model/tt
+
+model-tt: layout
+	signoff sim $(CONFIG) model --corner tt
+	@test -s $(MODEL_RUN)/model.inc || { echo "no $(MODEL_RUN)/model.inc"; exit 1; }
+
+# ---- long records and the artefact comparison ----------------------------------------
+.PHONY: records artefact
+
+# seconds of nerve bursts with stimulation artefacts, both ranges, on the model with the
+# tt card; writes doc/records.csv and doc/record.png
+records: model-tt $(MODEL_OSDI)
+	$(PYTHON) -m engafe.records $(MODEL_RUN)/model.inc --corner tt
+
+# one differential artefact (low range, 50 ms) on transistors from their own power-up,
+# against the model over the same 50 ms; writes doc/artefact.csv (not in CI)
+TONE_RUN     := build/signoff/eng_afe.sim.tone/spec/tone/tt
+ARTEFACT_RUN := build/records/transistor
+
+artefact: model-tt $(MODEL_OSDI)
+	signoff sim $(CONFIG) tone --corner tt
+	rm -rf $(ARTEFACT_RUN); mkdir -p $(ARTEFACT_RUN)
+	SIGNOFF_HEADER=$(CURDIR)/$(TONE_RUN)/header.spice \
+	SIGNOFF_NETLIST=$(CURDIR)/$(TONE_RUN)/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/$(ARTEFACT_RUN) \
+	  $(PYTHON) -m engafe.artefact $(MODEL_RUN)/model.inc --corner tt
+
+# ---- the IP in a user's own testbench ------------------------------------------------
+# benches/example_user.sp instantiates eng_afe as xafe1: the benches' aids, written for
+# xdut, are retargeted to it, an aided power-up gives the start values, and the deck
+# prints gain_high_db. ngspice reports a failed operating point only in its log.
+.PHONY: example plots
+EXAMPLE     := build/example
+EXAMPLE_PDK := $(or $(PDK_ROOT),/opt/pdk)
+
+example:
+	@mkdir -p $(EXAMPLE)
+	sed 's/xdut\./xafe1./g' benches/include/dcaid.spice > $(EXAMPLE)/aids_xafe1.spice
+	@{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
+	  for m in psp103 psp103_nqs r3_cmc mosvar; do \
+	    echo "osdi '$(EXAMPLE_PDK)/ihp-sg13g2/libs.tech/ngspice/osdi/$$m.osdi'"; done; \
+	} > $(EXAMPLE)/.spiceinit
+	cd $(EXAMPLE) && PDK_ROOT=$(EXAMPLE_PDK) ngspice -b ../../benches/example_powerup.sp > powerup.log 2>&1 \
+	  || { echo "ngspice failed: see $(EXAMPLE)/powerup.log" >&2; exit 1; }
+	sed -n 's/^\.ic /.nodeset /p' $(EXAMPLE)/start_xafe1.ic > $(EXAMPLE)/start_xafe1.inc
+	cd $(EXAMPLE) && PDK_ROOT=$(EXAMPLE_PDK) ngspice -b ../../benches/example_user.sp > example.log 2>&1 \
+	  || { grep -iE "error|transient op" example.log >&2; exit 1; }
+	@! grep -iE "error|timestep too small|transient op" $(EXAMPLE)/powerup.log $(EXAMPLE)/example.log
+	@grep -iE "gmin|source stepping" $(EXAMPLE)/example.log || echo "operating point: no gmin or source stepping"
+	@awk '/^gain_high_db = / { print; ok = ($$3 >= 77 && $$3 <= 83) } END { exit !ok }' \
+	  $(EXAMPLE)/example.log
+
+# ---- datasheet curves and table from a finished signoff run --------------------------
+# make plots RUN="CI run of <commit>, <date>"
+plots:
+	@test -n "$(RUN)" || { echo 'usage: make plots RUN="CI run of <commit>, <date>"' >&2; exit 1; }
+	$(PYTHON) doc/plots.py --run "$(RUN)" build/signoff

@@ -82,16 +82,19 @@ The findings, their fixes and their cover are listed in the following table.
      - medium
      - One column of own gains, one of running totals.
      - Rows gain_high and gain_low. Each block deck prints its own gain (stack_ac.sp ~20,
-       summer_ac.sp 1.8, gain_ac.sp 290 and 29, buffer_ac.sp 0.95).
+       summer_ac.sp 1.98, gain_ac.sp 290 and 29, buffer_ac.sp 0.95).
      - closed
    * - F8
      - A common-mode artefact could leave the window and recover on pseudo-resistor tails.
      - high
-     - 0.3 V of spare in the voltage plan. The model is to carry the window and a recovery
-       law.
-     - Rows gain_cm_minus and gain_cm_plus at five corners (benches/cmwin.sp). The
-       transistor-against-model artefact record needs the model.
-     - partly open (the model, in signoff/pending)
+     - 0.3 V of spare in the voltage plan. The model (model/eng_afe.va) carries the window,
+       a path from the common mode to OUT (k_cm) and a recovery law (clipping of GO and OUT,
+       the output high-pass and a sinh-law input coupling).
+     - Rows gain_cm_minus and gain_cm_plus at five corners (benches/cmwin.sp). `make
+       artefact`: a differential and a common-mode artefact on transistors against the
+       model over 50 ms, results in doc/artefact.csv. `make records`: seconds of records
+       with both artefacts on the model, doc/records.csv.
+     - closed
    * - R1
      - Fast-settle did not reach the gain stage, and no bench started from zero charge and
        checked the gain.
@@ -166,8 +169,8 @@ The findings, their fixes and their cover are listed in the following table.
    * - R10
      - A scrambled common-centroid array is invisible to every check.
      - medium
-     - The planted layout fault is a slip that LVS sees with margin (one INP-side unit's top
-       plate on the INN-side gate net).
+     - The planted layout fault is a slip that LVS sees with margin (one INP-side unit's
+       bottom plate on the INN-side gate net of pair 1).
      - [[fault]] in signoff/stack.toml, reported caught.
      - closed
    * - R11
@@ -185,6 +188,8 @@ The findings, their fixes and their cover are listed in the following table.
    * - R13
      - A user's own testbench found no operating point (-238 dB at 1 kHz without the aids).
      - medium
-     - The datasheet is to tell an integrator how to simulate the IP.
-     - An example deck under another instance name that meets the gain row.
-     - open (the datasheet, in signoff/pending)
+     - doc/datasheet.md, section 7, tells an integrator how to simulate the IP (the aids,
+       the edit for another instance name, start values from an aided power-up).
+     - `make example`: benches/example_user.sp instantiates the IP as Xafe1 and must meet
+       the gain row (80.64 dB at tt, datasheet section 7).
+     - closed

@@ -25,4 +25,7 @@ ext2spice cthresh 0
 # 12 devices with m = 50, which keeps the whole-circuit runs near the schematic's time.
 ext2spice merge aggressive
 ext2spice -o build/layout/stack_magic.spice
+
+# Magic writes the .ext file into the folder it runs in
+file rename -force stack_flat.ext build/layout/stack_flat.ext
 quit -noprompt

@@ -112,10 +112,20 @@ signed off; SIGNOFF OPEN means that all that failed is on the pending list,
     make test     what CI runs: the layout and its extraction, pytest, `signoff run` on
                   signoff/stack.toml and on signoff/eng_afe.toml, then signoff/pending
 
-`make layout` draws and extracts the stack (build/layout/), `make blocks` runs the
-design-aid block decks at tt. CI (`.ci/run`) installs what it uses into build/venv and
-calls `make test`. doc/stack_layout.png is made by `layout/stack_png.py` from
-build/layout/stack.gds.
+Other targets, none of them in CI:
+
+| target | what |
+|---|---|
+| `make layout` | draws and extracts the stack (build/layout/) |
+| `make blocks` | the design-aid block decks at tt |
+| `make model-tt` | the model bench at tt, which writes the model's parameter card (model.inc) |
+| `make records` | seconds of nerve bursts with stimulation artefacts on the model, both ranges (doc/records.csv, doc/record.png) |
+| `make artefact` | stimulation artefacts on transistors against the model over 50 ms (doc/artefact.csv) |
+| `make example` | the IP under another instance name in a user's own testbench (datasheet section 7) |
+| `make plots RUN="..."` | the datasheet's curves and its characteristics table from a finished signoff run |
+
+CI (`.ci/run`) installs what it uses into build/venv and calls `make test`.
+doc/stack_layout.png is made by `layout/stack_png.py` from build/layout/stack.gds.
 
 ## 6. Simulating the whole circuit
 
@@ -143,10 +153,10 @@ m = N, and the capacitors of floating poly pieces left out. It keeps every devic
 | folder | what |
 |---|---|
 | spice/ | the blocks (stack, summer, gain, buffer, bias) and eng_afe.spice |
-| benches/ | the benches; include/ (drive, aids, start values, open-loop wrapper); blocks/ (design-aid decks) |
-| engafe/ | bench.py (a bench from its own power-up), measure.py, post.py (the benches' figures), wrdata.py |
+| benches/ | the benches; include/ (drive, aids, start values, open-loop wrapper); blocks/ (design-aid decks); model_blocks.sp and model.sp (the model bench); records.sp, records_noise.sp, artefact.sp (records); example_user.sp, example_powerup.sp (the IP in a user's testbench) |
+| engafe/ | bench.py (a bench from its own power-up), measure.py, post.py (the benches' figures), wrdata.py, records.py (long records on the model), artefact.py (artefact on transistors against the model) |
+| model/ | eng_afe.va (the Verilog-A model), fit.py (its parameters from block runs), bench.py (the model bench) |
 | layout/ | stack.tcl (Magic), resistor_layers.py, extract.tcl, pex.py, stack_png.py |
 | signoff/ | eng_afe.toml, stack.toml, the lock's copies (never edited), pending |
-| tests/ | pytest cases; cases/ (hand-written bad inputs); faults/ (planted faults) |
-| doc/ | blocks.md (ports and bias contract), design-notes.md, design_review.rst, stack_layout.png |
-| model/ | not created yet: the Verilog-A model is listed in signoff/pending |
+| tests/ | pytest cases; cases/ (self-written bad inputs); faults/ (planted faults) |
+| doc/ | datasheet.md, blocks.md (ports and bias contract), design-notes.md, design_review.rst, the datasheet's PNG plots, plots.py (their generator), records.csv and artefact.csv (results of `make records` and `make artefact`) |

@@ -337,3 +337,60 @@ fast-settle switches (1 to 21 mV, worst at 0 C). GO is 141 mV below VREF at tt a
 because the gain stage's inputs drift on their pseudo-resistors after the reset's
 release, a state that the aid (XN tied to GO) removes. It stays well inside GO's +-0.8 V
 linear swing, and the gain does not depend on it.
+
+## 12. Behavioural model
+
+The model bench (model/bench.py) takes each block's response between its own ports and
+each block's own devices' noise from one deck of the whole circuit at the run's corner
+(benches/model_blocks.sp), fits the Verilog-A model's card and compares the model's
+.noise with the transistors'. These failures were met while it was built, each in
+`signoff sim signoff/eng_afe.toml model` at the corner named.
+
+- The peak of each block's response was first taken as its midband gain. The gain stage
+  peaks far below its band, where its feedback pseudo-resistor takes over (384 at 0.03 Hz
+  against 287 in band), and in the low range the peak at 0.01 Hz was read as the upper
+  band edge, so the model gave -30 dB in the low range (tt). Each block's gain is now read
+  inside its own flat band (1 kHz for the stack and summer, 10 Hz for the gain stage,
+  10 kHz for the buffer), and its edges are the -3 dB crossings nearest that point.
+- The upper edge of each range was first the gain stage's own, and the model's low range
+  reached 77.7 kHz against the transistors' 42.1 kHz (tt). The summer's output pole,
+  which the low range's tenfold input capacitor loads, was missing. The edge is now taken
+  from the summer's input to GO, and the model gives 40.6 kHz.
+- The block deck's `setplot noise1` found no such plot, because ngspice numbers its noise
+  plots after the analyses that ran before. `setplot previous` after each noise analysis
+  selects the spectrum whatever its number.
+- At slow_cold the input coupling's corner lay below the first sweep's 1 mHz (it is
+  0.58 mHz at 0 C) and the fit stopped. The block sweep now starts at 1 uHz.
+- Long records with a first card of the model's defaults (engafe/records.py and a
+  transistor run of the same artefact, engafe/artefact.py) showed four gaps. GO clipped at
+  its linear swing of 0.8 V, where the transistors take it to VSS (1.82 V from VREF).
+  OUT's floor sat at 0.6 V, where the transistors reach 0.095 V. The model had no path
+  from the input common mode to OUT, so a 150 mV common-mode pulse moved OUT by about 1 mV
+  against the transistors' 291 mV (high range). Its common-mode window cost 0.83 dB at
+  150 mV where the rows gain_cm_minus and gain_cm_plus show under 0.05 dB. The model now
+  clips GO 50 mV inside the rails and OUT 0.1 V above VSS, carries k_cm (the common mode
+  as an equivalent differential input, measured by the block deck at 1 kHz in the low
+  range, 1/CMRR with its sign) and a window of 0.3 V, and its input coupling follows a
+  sinh law so that a large excursion drains faster than its small-signal corner says.
+- Records, their artefact-free reference and their noise-only run were first separate
+  transients. ngspice then stepped at different times against the input samples in each
+  run, and the traces differed by up to the output noise long after an artefact, which
+  gave false low-range recoveries of 54 to 142 ms. The three now run side by side in one
+  transient.
+
+## 13. The IP in a user's own testbench
+
+Design review R13 found that a plain testbench finds no operating point. The example
+(benches/example_user.sp, `make example`) met these failures at tt, the IP instantiated
+as Xafe1 with the kit's models included directly.
+
+- The aids alone (dcaid.spice retargeted to xafe1) gave no operating point with an ideal
+  1 uA source on IBIAS. With a source that has compliance to VDD, as the benches' drive
+  has, they converged at tt and at the fast corners and fell back to a transient
+  operating point at the slow corners. The example therefore takes start values from an
+  aided power-up (benches/example_powerup.sp).
+- Start values taken at the end of fast-settle (16.1 ms) gave no operating point, because
+  the gain stage's delay cells were still moving. The power-up now runs to 20 ms.
+- The power-up stalled near 0.4 ms with ngspice's default trapezoidal integration
+  ("timestep too small"). It runs with `method=gear reltol=1e-4 trtol=1`, as the benches
+  do.
