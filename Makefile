@@ -96,8 +96,8 @@ model-tt: layout
 records: model-tt $(MODEL_OSDI)
 	$(PYTHON) -m engafe.records $(MODEL_RUN)/model.inc --corner tt
 
-# one differential artefact (low range, 50 ms) on transistors from their own power-up,
-# against the model over the same 50 ms; writes doc/artefact.csv (not in CI)
+# a differential artefact (low range) and a common-mode one (both ranges), 50 ms each, on
+# transistors from their own power-up against the model; writes doc/artefact.csv (not in CI)
 TONE_RUN     := build/signoff/eng_afe.sim.tone/spec/tone/tt
 ARTEFACT_RUN := build/records/transistor
 

@@ -94,7 +94,8 @@ The findings, their fixes and their cover are listed in the following table.
        artefact`: a differential and a common-mode artefact on transistors against the
        model over 50 ms, results in doc/artefact.csv. `make records`: seconds of records
        with both artefacts on the model, doc/records.csv.
-     - closed
+     - partly open: the differential artefact agrees, the common-mode one does not (the
+       model recovers 3.3 ms later), listed in signoff/pending
    * - R1
      - Fast-settle did not reach the gain stage, and no bench started from zero charge and
        checked the gain.

@@ -107,22 +107,8 @@ def run_case(env, raw, vdd, case):
               f"art_rng={r.RANGES[range_name][1]:g} art_pulse={r.PULSE_S:g} "
               f"art_edge={r.EDGE_S:g}")
     bench.compose(DECK, env, os.path.join(folder, "run.sp"), [params])
-    for k, drop in enumerate(bench.TRIGGER_DROPS):
-        lines = bench.start_values(raw, vdd, None, drop)
-        with open(os.path.join(folder, "start.inc"), "w") as fh:
-            fh.write("* start values from this run's own power-up (engafe/artefact.py), set "
-                     f"{k + 1} of {len(bench.TRIGGER_DROPS)}, bias nodes dropped: "
-                     f"{', '.join(drop).replace('*', 'all') or 'none'}\n")
-            fh.write("\n".join(lines) + "\n")
-        try:
-            bench.run_ngspice(folder, "run.sp", "run.log", f"artefact {name}")
-        except bench.BenchError:
-            last = k + 1 == len(bench.TRIGGER_DROPS)
-            if last or not bench.log_says(os.path.join(folder, "run.log"), "transient op started"):
-                raise
-            continue
-        return _trace(folder, "artefact.txt"), _trace(folder, "artefact_rest.txt"), k + 1
-    raise bench.BenchError(f"artefact {name}: no start set gave an operating point")
+    k = bench.run_from_start(folder, raw, vdd, "run.sp", f"artefact {name}")
+    return _trace(folder, "artefact.txt"), _trace(folder, "artefact_rest.txt"), k + 1
 
 
 def transistor_figures(record, rest, band):
@@ -184,15 +170,6 @@ def verdict_rows(name, tr_recovery, model_recovery):
     return rows
 
 
-def write_csv(path, header, rows):
-    with open(path, "w") as fh:
-        for line in header:
-            fh.write(f"# {line}\n")
-        fh.write("item,value,unit,note\n")
-        for row in rows:
-            fh.write(",".join(r._cell(x).replace(",", ";") for x in row) + "\n")
-
-
 def case_text(case):
     name, range_name, dd, cm = case
     if dd and cm:
@@ -223,9 +200,10 @@ def run(card, corner):
     began = clock.monotonic()
     raw, failure = None, None
     try:
+        bench.write_spiceinit(env["SIGNOFF_DIR"], env["OSDI"])
         raw = bench.power_up(env, env["SIGNOFF_DIR"])
     except bench.BenchError as exc:
-        failure = f"power-up: {exc}"
+        failure = str(exc)
     rows = [("transistors_power_up_time", clock.monotonic() - began, "s",
              "one power-up for every case" if failure is None else failure)]
 
@@ -282,7 +260,7 @@ def run(card, corner):
     os.makedirs(r.DOC, exist_ok=True)
     tmp = os.path.join(r.DOC, f".{CSV_NAME}.tmp")
     try:
-        write_csv(tmp, header, rows)
+        r.write_csv(tmp, header, rows, "item,value,unit,note")
         os.replace(tmp, os.path.join(r.DOC, CSV_NAME))
     finally:
         if os.path.exists(tmp):

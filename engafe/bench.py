@@ -144,13 +144,14 @@ def run_ngspice(folder, deck, log_name, what):
 
 # ---- start values ---------------------------------------------------------------------
 
-def read_ascii_raw(path):
-    """(names, last point's values) of an ngspice ASCII raw file."""
+def raw_table(path):
+    """(plot name, vector names, values as rows of points) of an ngspice ASCII raw file."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no raw file (did ngspice run?)")
     with open(path, encoding="ascii", errors="replace") as fh:
         lines = fh.read().split("\n")
     try:
+        plot = next(l for l in lines if l.startswith("Plotname:"))[9:].strip()
         nvar = int(next(l for l in lines if l.startswith("No. Variables")).split(":")[1])
         npts = int(next(l for l in lines if l.startswith("No. Points")).split(":")[1])
         iv = lines.index("Variables:")
@@ -161,11 +162,18 @@ def read_ascii_raw(path):
     tokens = " ".join(lines[idat + 1:]).split()
     if npts < 1 or len(tokens) != npts * (nvar + 1):
         raise BenchError(f"{path}: {len(tokens)} values, expected {npts * (nvar + 1)}")
-    last = tokens[(npts - 1) * (nvar + 1) + 1:npts * (nvar + 1)]
     try:
-        return names, [float(x) for x in last]
+        rows = [[float(x) for x in tokens[k * (nvar + 1) + 1:(k + 1) * (nvar + 1)]]
+                for k in range(npts)]
     except ValueError:
-        raise BenchError(f"{path}: non-numeric value in the last point") from None
+        raise BenchError(f"{path}: a value is not a number") from None
+    return plot, names, rows
+
+
+def read_ascii_raw(path):
+    """(names, last point's values) of an ngspice ASCII raw file."""
+    _, names, rows = raw_table(path)
+    return names, rows[-1]
 
 
 def block_node(name):
@@ -289,21 +297,32 @@ def run(name):
     raw = power_up(env, folder)
     vdd = vdd_of(env["SIGNOFF_HEADER"])
     compose(os.path.join(ROOT, "benches", f"{name}.sp"), env, os.path.join(folder, "run.sp"))
-    for k, drop in enumerate(TRIGGER_DROPS):
-        lines = start_values(raw, vdd, ALIASES.get(name), drop)
+    k = run_from_start(folder, raw, vdd, "run.sp", name, ALIASES.get(name))
+    return post.figures(name, folder) + [("start_set", float(k + 1))]
+
+
+def run_from_start(folder, raw, vdd, deck, what, aliases=None, first=0):
+    """Run a composed deck of the run folder on the power-up's start values, with the
+    next start set whenever the operating point falls back to a transient one. Returns
+    the index of the set that converged. The log is the deck's name with .log."""
+    log = os.path.splitext(deck)[0] + ".log"
+    for k in range(first, len(TRIGGER_DROPS)):
+        drop = TRIGGER_DROPS[k]
+        lines = start_values(raw, vdd, aliases, drop)
         with open(os.path.join(folder, "start.inc"), "w") as fh:
             fh.write("* start values from this run's own power-up (engafe/bench.py), set "
                      f"{k + 1} of {len(TRIGGER_DROPS)}, bias nodes dropped: "
                      f"{', '.join(drop).replace('*', 'all') or 'none'}\n")
             fh.write("\n".join(lines) + "\n")
         try:
-            run_ngspice(folder, "run.sp", "run.log", name)
+            run_ngspice(folder, deck, log, what)
         except BenchError:
-            if k + 1 == len(TRIGGER_DROPS) or not log_says(os.path.join(folder, "run.log"), "transient op started"):
+            if k + 1 == len(TRIGGER_DROPS) or \
+                    not log_says(os.path.join(folder, log), "transient op started"):
                 raise
             continue
-        return post.figures(name, folder) + [("start_set", float(k + 1))]
-    raise BenchError(f"{name}: no start set gave an operating point")
+        return k
+    raise BenchError(f"{what}: no start set gave an operating point")
 
 
 def log_says(log_path, text):

@@ -539,11 +539,11 @@ def _cell(value):
     return str(value)
 
 
-def write_csv(path, header, rows):
+def write_csv(path, header, rows, columns="range,item,at_s,value,unit,note"):
     with open(path, "w") as fh:
         for line in header:
             fh.write(f"# {line}\n")
-        fh.write("range,item,at_s,value,unit,note\n")
+        fh.write(columns + "\n")
         for row in rows:
             fh.write(",".join(_cell(x).replace(",", ";") for x in row) + "\n")
 

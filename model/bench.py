@@ -36,37 +36,16 @@ NOISE_RUNS = (
 )
 
 
-# ---- transistor runs ------------------------------------------------------------------
-
-def run_from_start(env, folder, raw, vdd, deck, what, first_set=0):
-    """Compose and run one deck on the power-up's start values; the next start set when
-    the operating point falls back to a transient one (as engafe.bench does). Returns
-    the set used."""
-    compose_to = os.path.join(folder, f"{what}.sp")
-    bench.compose(deck, env, compose_to)
-    for k in range(first_set, len(bench.TRIGGER_DROPS)):
-        drop = bench.TRIGGER_DROPS[k]
-        lines = bench.start_values(raw, vdd, None, drop)
-        with open(os.path.join(folder, "start.inc"), "w") as fh:
-            fh.write(f"* start values from this run's own power-up (model/bench.py), set "
-                     f"{k + 1} of {len(bench.TRIGGER_DROPS)}\n")
-            fh.write("\n".join(lines) + "\n")
-        log = f"{what}.log"
-        try:
-            bench.run_ngspice(folder, os.path.basename(compose_to), log, what)
-        except bench.BenchError:
-            if k + 1 == len(bench.TRIGGER_DROPS) or \
-                    not bench.log_says(os.path.join(folder, log), "transient op started"):
-                raise
-            continue
-        return k
-    raise bench.BenchError(f"{what}: no start set gave an operating point")
-
-
 # ---- block figures --------------------------------------------------------------------
 
 def _table(folder, name):
     return read_table(os.path.join(folder, name))
+
+
+def _columns(folder, name, *keys):
+    """The frequency (real) and the named columns of one table of the run folder."""
+    t = _table(folder, name)
+    return (column(t, "frequency", name).real,) + tuple(column(t, k, name) for k in keys)
 
 
 def block_figures(folder):
@@ -74,15 +53,8 @@ def block_figures(folder):
     par, shown = {}, {}
     resp = {}
     for rng in ("high", "low"):
-        path = f"model_ac_{rng}.txt"
-        t = _table(folder, path)
-        f = column(t, "frequency", path).real
-        vin = column(t, "vin", path)
-        ssum = column(t, "v(ssum)", path)
-        vsum = column(t, "vsum", path)
-        go = column(t, "go", path)
-        out = column(t, "v(out)", path)
-        resp[rng] = (f, vin, ssum, vsum, go, out)
+        resp[rng] = _columns(folder, f"model_ac_{rng}.txt", "vin", "v(ssum)", "vsum", "go",
+                             "v(out)")
 
     f, vin, ssum, vsum, go, out = resp["high"]
     g_stk, _, _ = fit.block_response(f, fit.ratio(ssum, vin, "stack"), FRONT_REF_HZ, "stack")
@@ -114,9 +86,7 @@ def block_figures(folder):
     par["f_hp"] = fit.require(f_hp, "lower edge of the buffer")
 
     # common mode as an equivalent differential input, low range
-    t = _table(folder, "model_ac_cm.txt")
-    f_cm = column(t, "frequency", "model_ac_cm.txt").real
-    h_cm = column(t, "v(out)", "model_ac_cm.txt")
+    f_cm, h_cm = _columns(folder, "model_ac_cm.txt", "v(out)")
     f, vin, ssum, vsum, go, out = resp["low"]
     h_dm = np.interp(np.log(f_cm), np.log(f), out.real) + \
         1j * np.interp(np.log(f_cm), np.log(f), out.imag)
@@ -193,17 +163,13 @@ def run_model(env, folder):
     bench.run_ngspice(folder, "model_va.sp", "model_va.log", "model")
     out = {}
     for rng in ("high", "low"):
-        path = f"model_va_ac_{rng}.txt"
-        t = _table(folder, path)
-        f = column(t, "frequency", path).real
-        h = column(t, "v(out)", path)
+        f, h = _columns(folder, f"model_va_ac_{rng}.txt", "v(out)")
         out[f"model_gain_{rng}_db"] = m.gain_db_at(f, h, TONE_HZ)
         lo, hi = m.band_edges(f, h)
         out[f"model_flo_{rng}_hz"] = lo
         out[f"model_fhi_{rng}_hz"] = hi
-    t = _table(folder, "model_va_noise.txt")
-    f = column(t, "frequency", "model_va_noise.txt").real
-    d = column(t, "inoise_spectrum", "model_va_noise.txt").real
+    f, d = _columns(folder, "model_va_noise.txt", "inoise_spectrum")
+    d = d.real
     out["model_noise_1k_nv"] = m.density_at(f, d, TONE_HZ) * 1e9
     return out
 
@@ -218,11 +184,14 @@ def run():
     vdd = bench.vdd_of(env["SIGNOFF_HEADER"])
     raw = bench.power_up(env, folder)
 
-    first = run_from_start(env, folder, raw, vdd, BLOCK_DECK, "model_blocks")
+    bench.compose(BLOCK_DECK, env, os.path.join(folder, "model_blocks.sp"))
+    first = bench.run_from_start(folder, raw, vdd, "model_blocks.sp", "model_blocks")
     par, shown = block_figures(folder)
     write_card(os.path.join(folder, "model.inc"), par)
 
-    run_from_start(env, folder, raw, vdd, NOISE_DECK, "transistor_noise", first)
+    bench.compose(NOISE_DECK, env, os.path.join(folder, "transistor_noise.sp"))
+    bench.run_from_start(folder, raw, vdd, "transistor_noise.sp", "transistor_noise",
+                         first=first)
     tr_noise = dict(post.figures("noise", folder))["in_1k_nv"]
 
     model = run_model(env, folder)

@@ -2,9 +2,11 @@
 # fit.py  model parameters from block responses and block noise
 # ---------------------------------------------------------------------------------------
 import math
+import os
 
 import numpy as np
 
+from engafe import bench
 from engafe.measure import MeasureError
 
 NOISE_FIT_HZ = (100.0, 10e3)
@@ -23,31 +25,17 @@ def read_noise_raw(path):
 
     The file holds ngspice's noise1-type plot with every device's share
     (noise ... pts_per_summary), written by `write` after `setplot previous`."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: no such file (did the block deck run?)")
     try:
-        with open(path, encoding="ascii", errors="replace") as fh:
-            lines = fh.read().split("\n")
-    except FileNotFoundError:
-        raise FitError(f"{path}: no such file (did the block deck run?)") from None
-    try:
-        plot = next(l for l in lines if l.startswith("Plotname:"))
-        nvar = int(next(l for l in lines if l.startswith("No. Variables")).split(":")[1])
-        npts = int(next(l for l in lines if l.startswith("No. Points")).split(":")[1])
-        iv = lines.index("Variables:")
-        idat = lines.index("Values:")
-        names = [lines[iv + 1 + k].split()[1] for k in range(nvar)]
-    except (StopIteration, ValueError, IndexError):
-        raise FitError(f"{path}: not an ngspice ASCII raw file") from None
+        plot, names, rows = bench.raw_table(path)
+    except bench.BenchError as exc:
+        raise FitError(str(exc)) from None
     if "Noise Spectral Density" not in plot:
-        raise FitError(f"{path}: holds '{plot[9:].strip()}', not a noise spectrum")
-    tokens = " ".join(lines[idat + 1:]).split()
-    if npts < 3 or len(tokens) != npts * (nvar + 1):
-        raise FitError(f"{path}: {len(tokens)} values for {npts} points of {nvar} vectors")
-    try:
-        data = np.array([float(x) for x in tokens]).reshape(npts, nvar + 1)[:, 1:]
-    except ValueError:
-        raise FitError(f"{path}: a value is not a number") from None
-    if names[0] != "frequency" or not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: no frequency vector, or non-finite values")
+        raise FitError(f"{path}: holds '{plot}', not a noise spectrum")
+    data = np.array(rows)
+    if data.shape[0] < 3 or names[0] != "frequency" or not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: fewer than 3 points, no frequency vector, or non-finite values")
     vectors = {}
     for k, name in enumerate(names[1:], start=1):
         vectors.setdefault(name, data[:, k])

@@ -212,7 +212,12 @@ def test_failed_case_is_written_as_disagreeing(tmp_path, monkeypatch, capsys):
     model = {"diff_low": 1.5e-3, "cm_high": 3.4e-3, "cm_low": 3.4e-3}
     monkeypatch.setattr(artefact, "run_model",
                         lambda card, vdd, temp, case: ((model[case[0]], 0.3, 0.3, 0.0), 0.1))
-    monkeypatch.setattr(bench, "power_up", lambda env, folder: "powerup.raw")
+
+    def power_up(env, folder):
+        assert os.path.isfile(os.path.join(folder, ".spiceinit"))
+        return "powerup.raw"
+
+    monkeypatch.setattr(bench, "power_up", power_up)
 
     t = grid()
     record = {"time": t, "v(out)": 1.65 + decaying(t, 0.29, 0.02e-3), "go": go_trace(t, 0.3, 0.0),

@@ -178,6 +178,18 @@ def doc(tmp_path, monkeypatch):
     return folder
 
 
+@pytest.fixture
+def default_card(tmp_path, monkeypatch):
+    """A card of the model's defaults and a compiled model newer than its source."""
+    card = tmp_path / "card.inc"
+    card.write_text(".model engafe eng_afe\n")
+    osdi = tmp_path / "eng_afe.osdi"
+    osdi.write_text("")
+    os.utime(osdi, (os.path.getmtime(records.VA) + 1,) * 2)
+    monkeypatch.setattr(records, "OSDI", str(osdi))
+    return card
+
+
 def test_missing_card_fails(doc, tmp_path, capsys):
     assert records.main([str(tmp_path / "none.inc")]) == 1
     assert "no such card" in capsys.readouterr().err
@@ -209,14 +221,8 @@ def test_missing_osdi_fails(doc, tmp_path, monkeypatch, capsys):
     assert not doc.exists()
 
 
-def test_unknown_corner_fails(doc, tmp_path, monkeypatch, capsys):
-    card = tmp_path / "card.inc"
-    card.write_text(".model engafe eng_afe\n")
-    osdi = tmp_path / "eng_afe.osdi"
-    osdi.write_text("")
-    os.utime(osdi, (os.path.getmtime(records.VA) + 1,) * 2)
-    monkeypatch.setattr(records, "OSDI", str(osdi))
-    assert records.main([str(card), "--corner", "warm"]) == 1
+def test_unknown_corner_fails(doc, default_card, capsys):
+    assert records.main([str(default_card), "--corner", "warm"]) == 1
     assert "no corner 'warm'" in capsys.readouterr().err
     assert not doc.exists()
 
@@ -263,15 +269,9 @@ def test_agreement_within_30_percent_or_2_ms(transistors, model, verdict):
     assert artefact.agree(transistors, model) is verdict
 
 
-def test_comparison_without_its_run_folder_fails(doc, tmp_path, monkeypatch, capsys):
-    card = tmp_path / "card.inc"
-    card.write_text(".model engafe eng_afe\n")
-    osdi = tmp_path / "eng_afe.osdi"
-    osdi.write_text("")
-    os.utime(osdi, (os.path.getmtime(records.VA) + 1,) * 2)
-    monkeypatch.setattr(records, "OSDI", str(osdi))
+def test_comparison_without_its_run_folder_fails(doc, default_card, monkeypatch, capsys):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(key, raising=False)
-    assert artefact.main([str(card)]) == 1
+    assert artefact.main([str(default_card)]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
     assert not doc.exists()

@@ -47,52 +47,71 @@ project's row out_inverting).
 
 ## 3. Results
 
-Every figure below is from one run: `.ci/run` in a fresh clone of commit a8e2340 with an
-empty HOME on 2026-12-23, 8 cores, 27.5 minutes in all (138 core-minutes: on two cores
-about 70 minutes, inside CI's 120), whose `signoff run signoff/eng_afe.toml` gave SIGNOFF
-OPEN (not signed off; only model_noise, which has no model yet, is open). The circuit
-has not changed since. The stack_noise_1k row is from `signoff run signoff/stack.toml
---only spec`, after that configuration took the whole circuit's simulator options (in
-that CI run, without them, its power-up stalled at fast_cold and its operating point
-failed at fast_hot). The last CI run, of commit 5617a9b (8 cores, 23 minutes, 134
-core-minutes), was green: SIGNOFF OPEN for both configurations, every figure of the table
-repeated but the settle rows, which moved by under 1 uV (settle_to_low 0.0026 mV at tt,
-settle_to_high 0.0287 mV at fast_cold), and stack_noise_1k at every corner as above. "Worst" is the worst of the five
-corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or of the 100 mismatch runs for
-cmrr. Source: every row is simulated on transistors with the stack's extracted layout
-and the other four blocks as schematics (signoff's table calls this "met on the
-schematic", since not every block is drawn).
+Every figure below is from one run: `.ci/run` in a fresh clone of commit 0ccc4ad with an
+empty HOME on 2026-12-24, 8 cores, 30.9 minutes in all (140 core-minutes, so about 70
+minutes on two cores, inside CI's 120). Both configurations passed their checks but the
+pending one: `signoff run signoff/stack.toml` gave SIGNOFF OPEN (DRC's MIM.gR alone,
+design review R8) and `signoff run signoff/eng_afe.toml` gave SIGNOFF PASS (28 of 28
+rows, both planted circuit faults caught). "Worst" is the worst of the five corners (tt,
+slow_cold, slow_hot, fast_cold, fast_hot), or of the 100 mismatch runs for cmrr. The
+source says what was simulated: transistor rows run the stack from its extracted layout
+and the other four blocks as schematics (signoff's table calls these "met on the
+schematic", since not every block is drawn), and model rows come from the model bench
+(doc/datasheet.md, section 9). The same table, made by
+doc/plots.py from that run, is section 4 of doc/datasheet.md.
 
-| row | limit | tt | worst (corner) | state |
-|---|---|---|---|---|
-| noise_1k | <= 10 nV/rtHz | 7.73 | 8.98 (fast_hot) | met |
-| noise_int | <= 0.9 uVrms | 0.457 | 0.536 (fast_hot) | met |
-| gain_high | 77-83 dB | 80.22 | 77.92 (fast_hot), 81.91 (slow_cold) | met |
-| gain_low | 57-63 dB | 60.40 | 58.13 (fast_hot), 62.07 (slow_cold) | met |
-| flo_high / flo_low | 20-200 Hz | 84.2 / 86.9 | 58.3 / 59.9 (slow_cold), 134.5 / 140.4 (fast_hot) | met |
-| fhi_high / fhi_low | >= 4 kHz | 7013 / 42233 | 5446 / 33150 (slow_hot) | met |
-| cmrr (20 seeds at each corner) | >= 60 dB | - | 71.46 (fast_hot sample 10); all 100 runs 71.5-76.3 | met |
-| settle_to_low / to_high | <= 10 mV | 0.0021 / 0.021 | 0.0034 (fast_hot) / 0.030 (fast_cold) | met |
-| isupply (tt only) | <= 30 uA | 26.21 | - | met |
-| function_tt / function | 77-83 dB | 80.22 | 77.92 (fast_hot) | met |
-| pm_cmfb1 / 2 / 3 | >= 45 deg | 58.8 / 72.4 / 63.1 | 48.7 (slow_cold) / 64.0 / 59.2 (fast_hot) | met |
-| pm_gain_high / low | >= 45 deg | 93.0 / 108.6 | 92.8 / 104.5 (fast_cold) | met |
-| startup | <= 50 mV | 1.03 | 2.77 (fast_hot) | met |
-| model_noise | <= 15 % | - | - | open: the model is not built |
-| nef (stretch, tt) | <= 1.5 | 1.37 | - | met |
-| noise_1k_stretch (tt) | <= 7 nV/rtHz | 7.73 | - | missed by 0.73 (stretch, gates nothing) |
-| stack_noise_1k (stack alone) | <= 10 nV/rtHz | 7.12 | 7.98 (slow_hot) | met |
-| startup_gain (own) | 77-83 dB | 80.17 | 77.92 (fast_hot) | met |
-| gain_cm_minus / plus (own) | 77-83 dB | 80.19 / 80.25 | 77.88 / 77.95 (fast_hot) | met |
-| go_linear_to_low / high (own) | <= 0.8 V | 0.0014 / 0.0083 | 0.0019 / 0.0096 (fast_cold) | met |
-| out_inverting (own) | 90-270 deg | 175.8 | 172.4 (slow_hot) | met |
+| row | limit | unit | tt | worst (corner) | source |
+|---|---|---|---|---|---|
+| noise_1k | <= 10 | nV/rtHz | 7.729 | 8.979 (fast_hot) | extracted stack, schematic other blocks |
+| noise_int | <= 0.9 | uVrms | 0.4575 | 0.5362 (fast_hot) | extracted stack, schematic other blocks |
+| gain_high | 77 to 83 | dB | 80.22 | 77.92 (fast_hot) | extracted stack, schematic other blocks |
+| gain_low | 57 to 63 | dB | 60.40 | 62.07 (slow_cold) | extracted stack, schematic other blocks |
+| flo_high | 20 to 200 | Hz | 84.17 | 58.26 (slow_cold) | extracted stack, schematic other blocks |
+| fhi_high | >= 4000 | Hz | 7013 | 5446 (slow_hot) | extracted stack, schematic other blocks |
+| flo_low | 20 to 200 | Hz | 86.88 | 59.94 (slow_cold) | extracted stack, schematic other blocks |
+| fhi_low | >= 4000 | Hz | 42232 | 33150 (slow_hot) | extracted stack, schematic other blocks |
+| cmrr | >= 60 | dB | - | 71.46 (fast_hot sample 10) | extracted stack, schematic other blocks |
+| settle_to_low | <= 10 | mV | 0.002760 | 0.003950 (slow_hot) | extracted stack, schematic other blocks |
+| settle_to_high | <= 10 | mV | 0.01671 | 0.03022 (fast_cold) | extracted stack, schematic other blocks |
+| isupply | <= 30 | uA | 26.21 | 26.21 (tt) | extracted stack, schematic other blocks |
+| function_tt | 77 to 83 | dB | 80.22 | 80.22 (tt) | extracted stack, schematic other blocks |
+| function | 77 to 83 | dB | 80.22 | 77.91 (fast_hot) | extracted stack, schematic other blocks |
+| pm_cmfb1 | >= 45 | deg | 58.81 | 48.67 (slow_cold) | extracted stack, schematic other blocks |
+| pm_cmfb2 | >= 45 | deg | 72.41 | 64.00 (fast_hot) | extracted stack, schematic other blocks |
+| pm_cmfb3 | >= 45 | deg | 63.14 | 59.15 (fast_hot) | extracted stack, schematic other blocks |
+| pm_gain_high | >= 45 | deg | 93.01 | 92.83 (fast_cold) | extracted stack, schematic other blocks |
+| pm_gain_low | >= 45 | deg | 108.6 | 104.5 (fast_cold) | extracted stack, schematic other blocks |
+| startup | <= 50 | mV | 1.028 | 2.770 (fast_hot) | extracted stack, schematic other blocks |
+| model_noise | <= 15 | % | 0.5429 | 2.106 (fast_hot) | model |
+| nef | <= 1.5 (stretch) | - | 1.373 | 1.373 (tt) | extracted stack, schematic other blocks |
+| noise_1k_stretch | <= 7 (stretch) | nV/rtHz | 7.729 | 7.729 (tt) | extracted stack, schematic other blocks |
+| startup_gain | 77 to 83 | dB | 80.17 | 77.92 (fast_hot) | extracted stack, schematic other blocks |
+| gain_cm_minus | 77 to 83 | dB | 80.19 | 77.88 (fast_hot) | extracted stack, schematic other blocks |
+| gain_cm_plus | 77 to 83 | dB | 80.25 | 77.94 (fast_hot) | extracted stack, schematic other blocks |
+| go_linear_to_low | <= 0.8 | V | 0.001397 | 0.001913 (fast_cold) | extracted stack, schematic other blocks |
+| go_linear_to_high | <= 0.8 | V | 0.008286 | 0.009532 (fast_cold) | extracted stack, schematic other blocks |
+| out_inverting | 90 to 270 | deg | 175.8 | 172.4 (slow_hot) | extracted stack, schematic other blocks |
+| model_gain_high | 77 to 83 | dB | 80.37 | 82.06 (slow_cold) | model |
 
-The drawn stack is 1762.7 x 1072 um, 1,890,700 um2 (signoff's stack.area_um2) against
-the ~1.7 mm2 planned before routing; the capacitor field with its dummy ring takes 1.60
-mm2 of it. Its DRC finds one item, MIM.gR: 1,353,600 um2 of MIM against the kit's
+| row (signoff/stack.toml) | limit | unit | tt | worst (corner) | source |
+|---|---|---|---|---|---|
+| stack_noise_1k | <= 10 | nV/rtHz | 7.120 | 7.980 (slow_hot) | extracted stack alone |
+
+The drawn stack is 1762.7 x 1072 um, 1,890,700 um2 (signoff's stack.area_um2); the four
+undrawn blocks are estimated at 280,600 um2 before routing (doc/datasheet.md, section 6),
+about 2.17 mm2 in all. The IP holds about 1,503,900 um2 of MIM against the kit's
 recommended 174,800 um2 per chip (design review R8, listed in signoff/pending). LVS
-matches. Both planted faults (tests/faults/) are reported caught: the layout fault by
-LVS, the circuit fault by gain_low.
+matches. The three planted faults (tests/faults/) are reported caught: the layout fault by
+LVS, the switched-capacitor fault by gain_low, and the summer's bleed width by the model's
+model_gain_high (73.9 dB at fast_hot).
+
+The house-style commit (e58e187) changed no statement. The CI run of c4680d2 before it
+and the run of 0ccc4ad after it agree in 193 of the 219 figures that both made; the 26
+others come from transients and moved in their last digits (settle rows by under 2 uV,
+go_linear by at most 76 uV, startup, startup_gain, gain_cm_plus and out_inverting by
+1e-5 or less). Magic's extraction names and orders the stack's parasitic capacitors
+differently on every run (three extractions compared, the capacitance between every pair
+of nets the same), so transient rows move by this much between any two runs.
 
 ## 4. Sign-off
 
@@ -104,7 +123,7 @@ signed off; SIGNOFF OPEN means that all that failed is on the pending list,
 | configuration | kind | what it judges |
 |---|---|---|
 | signoff/stack.toml | analog | the drawn stack: DRC (the kit's KLayout deck), LVS (Magic and netgen), its own noise row on the extracted netlist, the planted layout fault |
-| signoff/eng_afe.toml | models | the specification's rows on the whole circuit at five corners and 100 mismatch runs, with the stack extracted and the other four blocks as schematics; the planted circuit fault |
+| signoff/eng_afe.toml | models | the specification's rows on the whole circuit at five corners and 100 mismatch runs, with the stack extracted and the other four blocks as schematics; the behavioural model against the transistors at each corner (the model bench); the two planted circuit faults |
 
 ## 5. Commands
 
@@ -129,7 +148,7 @@ doc/stack_layout.png is made by `layout/stack_png.py` from build/layout/stack.gd
 
 ## 6. Simulating the whole circuit
 
-ngspice's DC operating point does not converge on the whole circuit by itself: 20 nodes
+ngspice's DC operating point does not converge on the whole circuit by itself: 22 nodes
 are held only by pseudo-resistors (1e11-1e16 ohm), and the bias and common-mode loops
 have more than one solution. Every whole-circuit bench is therefore a command
 (`engafe/bench.py`) that, for each corner and mismatch sample, first powers the circuit

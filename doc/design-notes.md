@@ -372,6 +372,16 @@ each block's own devices' noise from one deck of the whole circuit at the run's 
   as an equivalent differential input, measured by the block deck at 1 kHz in the low
   range, 1/CMRR with its sign) and a window of 0.3 V, and its input coupling follows a
   sinh law so that a large excursion drains faster than its small-signal corner says.
+- The common-mode artefact on transistors against the model (`make artefact`, tt,
+  150 mV for 200 us) is still out of the comparison's tolerance after two attempts. With
+  no common-mode path the model moved OUT by about 1 mV against 291.5 mV. With k_cm at the
+  input the peaks agree (304.6 against 291.5 mV in the high range, 32.1 against 36.3 mV
+  in the low range), but the model recovers in 3.43 ms against 0.08 ms. The pulse charges
+  the output high-pass in both. The transistors then keep GO 27.4 mV (high range) and
+  2.8 mV (low range) off its rest, the same 2.5 uV at the input in both ranges, and this
+  residue cancels most of the high-pass's charge. The model has no such residue and shows
+  the high-pass's tail. A residue law fitted to this one run would only repeat it, so the
+  case is listed in signoff/pending as unmet.
 - Records, their artefact-free reference and their noise-only run were first separate
   transients. ngspice then stepped at different times against the input samples in each
   run, and the traces differed by up to the output noise long after an artefact, which
