@@ -105,6 +105,15 @@ matches. The three planted faults (tests/faults/) are reported caught: the layou
 LVS, the switched-capacitor fault by gain_low, and the summer's bleed width by the model's
 model_gain_high (73.9 dB at fast_hot).
 
+The model's agreement at each corner is in doc/datasheet.md, section 9 (noise at 1 kHz
+within 0.54 to 2.11 %, gains within 0.3 dB). `make records` and `make artefact`, run on
+commit 52b7be1 and not part of CI, are in section 10: on the model every artefact
+recovered (6.3 ms in the high range and 10.3 ms in the low range after a 5 mV differential
+artefact, 3.4 ms after a 150 mV common-mode one) with a spike-band SNR of 16.0 and 15.7
+dB. On transistors the differential artefact agrees with the model (10.86 against
+10.32 ms) and the common-mode one does not (0.08 against 3.43 ms), which is listed in
+signoff/pending.
+
 The house-style commit (e58e187) changed no statement. The CI run of c4680d2 before it
 and the run of 0ccc4ad after it agree in 193 of the 219 figures that both made; the 26
 others come from transients and moved in their last digits (settle rows by under 2 uV,

@@ -249,17 +249,20 @@ start values and runs the testbench. It fails when a log reports an error, a sta
 transient or a transient operating point, or when the gain lies outside the
 specification's 77 to 83 dB.
 
-The runs below were made at tt on commit e58e187 (2026-12-23) with the two example decks
-added, one ngspice thread each: `make example` twice, and the testbench once without
-the start values and once without the aids and the start values.
+The runs below were made at tt, one ngspice thread each: `make example` on commit
+52b7be1 (2026-12-24), and on commit e58e187 (2026-12-23) with the two example decks
+added, `make example` twice and the testbench once without the start values and once
+without the aids and the start values.
 
 | run | operating point | gain_high_db | run time |
 |---|---|---|---|
-| `make example` (aids and start values) | converged, no gmin or source stepping | 80.64 dB | 15.5 s and 19.2 s in all, the testbench about 1 s |
+| `make example` (52b7be1) | converged, no gmin or source stepping | 80.64 dB | 15.8 s in all |
+| `make example` (e58e187 and the decks) | converged, no gmin or source stepping | 80.64 dB | 15.5 s and 19.2 s in all, the testbench about 1 s |
 | without start values | gmin stepping, source stepping and the transient operating point failed | none | 39 s |
 | without aids and start values | fell back to a transient operating point | -280.3 dB | 5 s |
 
-The same procedure was also run on commit c4680d2 with the kit's sections, supply and
+The same procedure was also run on commit c4680d2 (the circuit of every later commit)
+with the kit's sections, supply and
 temperature of the other four corners. Each converged without gmin or source stepping,
 and the gains were 82.34 dB (slow_cold), 80.23 dB (slow_hot), 80.50 dB (fast_cold) and
 78.33 dB (fast_hot). The schematic stack of these runs gives about 0.4 dB more gain than
@@ -312,9 +315,10 @@ come from the same command's block deck, their noise from the noise bench's deck
 
 Of the input noise at 1 kHz at tt, the stack with the bias gives 6.64 nV/rtHz, the summer
 2.72 and the gain stage 1.28 (each referred to the input), and the source resistors the
-rest. The white-plus-1/f fit of that sum holds within 2.5 % from 100 Hz to 10 kHz at four
-corners and within 15 % at fast_hot, where the pseudo-resistors' noise adds a shape that
-1/f does not follow; the error at 1 kHz is 2.1 % there.
+rest. The white-plus-1/f fit of that sum holds within 3.5 % from 100 Hz to 10 kHz at four
+corners and within 15 % at fast_hot, where the density departs further from that shape
+(the source of the departure was not looked into); the model's error at 1 kHz is 2.1 %
+there.
 
 The model leaves out the following, so its records show none of it: the range-change
 reset of the gain stage, the noise that later stages add in the low range (its input
@@ -333,7 +337,17 @@ OUT in the high range, 0.5 mV in the low range) of the same record without artef
 The spike-band signal-to-noise ratio compares the spikes' power from 200 Hz to 4 kHz with
 the noise's. The results below are from doc/records.csv, which names its run.
 
-RECORDS_TABLE_PLACEHOLDER
+The records were made by `make records` on commit 52b7be1 (2026-12-24), seed 1. Every
+artefact recovered, and the four (or three) of each kind gave the same figure to within
+0.02 ms.
+
+| range | recovery after 5 mV differential | peak at OUT | recovery after 150 mV common mode | peak at OUT | spike-band SNR | OUT clipped | GO at its limit | transient run time |
+|---|---|---|---|---|---|---|---|---|
+| high | 6.31 to 6.33 ms | 1.40 V | 3.44 ms | 0.305 V | 16.0 dB | 0 | 0.028 % of the time | 19.2 s |
+| low | 10.32 ms | 1.44 V | 3.43 ms | 32.1 mV | 15.7 dB | 0 | 0.038 % of the time | 27.9 s |
+
+The input noise of the records is 0.453 uVrms from 200 Hz to 4 kHz, against 0.459 uVrms
+from the model's .noise.
 
 `make artefact` (engafe/artefact.py) runs the same artefacts on transistors at tt from
 their own power-up, the stack extracted, over 50 ms, and compares each with the model's
@@ -341,7 +355,14 @@ record of the same input. The agreement rule was fixed before the runs: the reco
 times must differ by at most 30 % of the transistors' figure or 2 ms, whichever is
 larger. The results below are from doc/artefact.csv, which names its run.
 
-ARTEFACT_TABLE_PLACEHOLDER
+The comparison was made by `make artefact` on commit 52b7be1 (2026-12-24), the three
+transistor cases from one power-up (13.6 s) and each in about 35 to 39 s.
+
+| case | recovery, transistors | recovery, model | tolerance | peak at OUT, transistors / model | agree |
+|---|---|---|---|---|---|
+| 5 mV differential, low range | 10.86 ms | 10.32 ms | 3.26 ms | 1.61 V / 1.44 V | yes |
+| 150 mV common mode, high range | 0.08 ms | 3.43 ms | 2 ms | 291.5 mV / 304.6 mV | no |
+| 150 mV common mode, low range | 0.09 ms | 3.43 ms | 2 ms | 36.3 mV / 32.1 mV | no |
 
 The differential artefact agrees. After a common-mode artefact the transistors keep GO
 off its rest by the same 2.5 uV at the input in both ranges, which cancels most of the
