@@ -81,33 +81,40 @@ $(MODEL_OSDI): model/eng_afe.va
 	@mkdir -p build/model
 	openvaf model/eng_afe.va -o $@
 
-# block runs, fit and model against transistors at tt; writes the card model.inc
-MODEL_RUN := build/signoff/eng_afe.sim.model/spec/model/tt
+# block runs, fit and model against transistors at tt; writes the card model.inc, which
+# the records and the artefact comparison share (with the run's header and netlist)
+MODEL_RUN   := build/signoff/eng_afe.sim.model/spec/model/tt
+MODEL_CARD  := $(MODEL_RUN)/model.inc
+MODEL_DEPS  := build/layout/stack_pex.spice model/eng_afe.va $(wildcard model/*.py) \
+               $(wildcard spice/*.spice) $(wildcard benches/include/*.spice) \
+               benches/model.sp benches/model_blocks.sp benches/noise.sp benches/powerup.sp \
+               engafe/bench.py signoff/eng_afe.toml
 
-model-tt: layout
+model-tt: $(MODEL_CARD)
+
+$(MODEL_CARD): $(MODEL_DEPS)
 	signoff sim $(CONFIG) model --corner tt
-	@test -s $(MODEL_RUN)/model.inc || { echo "no $(MODEL_RUN)/model.inc"; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 # ---- long records and the artefact comparison ----------------------------------------
 .PHONY: records artefact
 
 # seconds of nerve bursts with stimulation artefacts, both ranges, on the model with the
 # tt card; writes doc/records.csv and doc/record.png
-records: model-tt $(MODEL_OSDI)
-	$(PYTHON) -m engafe.records $(MODEL_RUN)/model.inc --corner tt
+records: $(MODEL_CARD) $(MODEL_OSDI)
+	$(PYTHON) -m engafe.records $(MODEL_CARD) --corner tt
 
 # a differential artefact (low range) and a common-mode one (both ranges), 50 ms each, on
-# transistors from their own power-up against the model; writes doc/artefact.csv (not in CI)
-TONE_RUN     := build/signoff/eng_afe.sim.tone/spec/tone/tt
+# transistors from their own power-up against the model; the transistors run on the model
+# run's own header and netlist (tt, the stack extracted); writes doc/artefact.csv (not in CI)
 ARTEFACT_RUN := build/records/transistor
 
-artefact: model-tt $(MODEL_OSDI)
-	signoff sim $(CONFIG) tone --corner tt
+artefact: $(MODEL_CARD) $(MODEL_OSDI)
 	rm -rf $(ARTEFACT_RUN); mkdir -p $(ARTEFACT_RUN)
-	SIGNOFF_HEADER=$(CURDIR)/$(TONE_RUN)/header.spice \
-	SIGNOFF_NETLIST=$(CURDIR)/$(TONE_RUN)/cells.spice \
+	SIGNOFF_HEADER=$(CURDIR)/$(MODEL_RUN)/header.spice \
+	SIGNOFF_NETLIST=$(CURDIR)/$(MODEL_RUN)/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/$(ARTEFACT_RUN) \
-	  $(PYTHON) -m engafe.artefact $(MODEL_RUN)/model.inc --corner tt
+	  $(PYTHON) -m engafe.artefact $(MODEL_CARD) --corner tt
 
 # ---- the IP in a user's own testbench ------------------------------------------------
 # benches/example_user.sp instantiates eng_afe as xafe1: the benches' aids, written for

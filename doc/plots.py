@@ -26,6 +26,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from engafe import measure as m  # noqa: E402
 from engafe.wrdata import TableError, column, read_table  # noqa: E402
 
 CONFIG       = os.path.join(ROOT, "signoff", "eng_afe.toml")
@@ -204,17 +205,6 @@ def gain_db(freq, response):
     return 20 * np.log10(np.maximum(np.abs(response), 1e-30))
 
 
-def db_at(freq, db, f0):
-    if not freq[0] <= f0 <= freq[-1]:
-        raise InputError(f"{f0} Hz lies outside the table's {freq[0]}-{freq[-1]} Hz")
-    return float(np.interp(np.log10(f0), np.log10(freq), db))
-
-
-def last_distinct_rows(time, *columns):
-    keep = np.append(np.diff(time) > 0, True)
-    return (time[keep],) + tuple(c[keep] for c in columns)
-
-
 # ---- figures -------------------------------------------------------------------------
 
 def new_figure(title, label):
@@ -247,7 +237,7 @@ def gain_figure(spec_dir, label, specs):
             table, path = load(spec_dir, "ac", corner, f"ac_{rng}.txt")
             freq, response = series(table, path, "frequency", "v(out)")
             curves[corner] = (freq, gain_db(freq, response))
-        at_tone = {c: db_at(f, g, TONE_HZ) for c, (f, g) in curves.items() if c != "tt"}
+        at_tone = {c: m.value_at(f, g, TONE_HZ) for c, (f, g) in curves.items() if c != "tt"}
         lowest, highest = min(at_tone, key=at_tone.get), max(at_tone, key=at_tone.get)
         for corner, width, style in (("tt", 2.0, "-"), (lowest, 0.8, "--"), (highest, 0.8, ":")):
             freq, db = curves[corner]
@@ -291,7 +281,8 @@ def settle_figure(spec_dir, label, specs):
     for direction, text in (("low", "high to low"), ("high", "low to high")):
         table, path = load(spec_dir, "settle", "tt", f"settle_to_{direction}.txt")
         time, out = series(table, path, "time", "v(out)")
-        time, out = last_distinct_rows(time, out.real)
+        keep = m.increasing_rows(time)
+        time, out = time[keep], out.real[keep]
         if time[-1] < SETTLE_REF_S * 0.999:
             raise InputError(f"{path}: ends at {time[-1]} s, before {SETTLE_REF_S} s")
         final = float(np.interp(SETTLE_REF_S, time, out))
@@ -360,7 +351,7 @@ def main(argv=None):
         return 1
     try:
         written = write_all(args.signoff_dir, args.label.strip(), args.doc)
-    except InputError as exc:
+    except (InputError, m.MeasureError) as exc:
         print(f"doc/plots.py: {exc}", file=sys.stderr)
         return 1
     for path in written:

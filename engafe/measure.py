@@ -158,15 +158,15 @@ def band_edges(freq, response):
     if above.size == 0:
         raise MeasureError("no upper -3 dB point in the data: the sweep ends inside the band")
     i = below[-1]
-    lo = _cross(f[i], f[i + 1], db[i], db[i + 1], level)
+    lo = log_crossing(f[i], f[i + 1], db[i], db[i + 1], level)
     j = ipk + above[0]
-    hi = _cross(f[j - 1], f[j], db[j - 1], db[j], level)
+    hi = log_crossing(f[j - 1], f[j], db[j - 1], db[j], level)
     if not lo < hi:
         raise MeasureError(f"edges out of order: {lo} Hz and {hi} Hz")
     return lo, hi
 
 
-def _cross(f1, f2, y1, y2, level):
+def log_crossing(f1, f2, y1, y2, level):
     """Frequency where y crosses level between (f1, y1) and (f2, y2), on log f."""
     if y1 == y2:
         return math.sqrt(f1 * f2)

@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 from engafe import bench
-from engafe.measure import MeasureError
+from engafe.measure import MeasureError, log_crossing
 
 NOISE_FIT_HZ = (100.0, 10e3)
 # every device's shares must add up to the analysis's own output noise
@@ -132,17 +132,12 @@ def block_response(freq, h, f_ref, name="block"):
     below = np.nonzero(db[:k] < level)[0]
     if below.size:
         i = below[-1]
-        lo = _cross(f[i], f[i + 1], db[i], db[i + 1], level)
+        lo = log_crossing(f[i], f[i + 1], db[i], db[i + 1], level)
     above = np.nonzero(db[k:] < level)[0]
     if above.size:
         j = k + above[0]
-        hi = _cross(f[j - 1], f[j], db[j - 1], db[j], level)
+        hi = log_crossing(f[j - 1], f[j], db[j - 1], db[j], level)
     return gain, lo, hi
-
-
-def _cross(f1, f2, y1, y2, level):
-    a = (level - y1) / (y2 - y1)
-    return float(math.exp(math.log(f1) + a * (math.log(f2) - math.log(f1))))
 
 
 def ratio(num, den, name):
