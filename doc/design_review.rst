@@ -163,8 +163,9 @@ The findings, their fixes and their cover are listed in the following table.
      - medium
      - The budget is in core-minutes. One extracted cmrr run (~35 s, of which the power-up
        takes ~19 s and the deck ~15 s) and one extracted startup run (~4.7 min at
-       slow_cold) were measured, and the merged extraction keeps the whole run at
-       ~121 core-minutes (signoff run of 20:40).
+       slow_cold) were measured, and the merged extraction kept the whole run at
+       ~121 core-minutes (signoff run of 20:40). With the model bench and the second
+       circuit fault, the CI run of 3d05c94 took 140 core-minutes (28.4 min on 8 cores).
      - README states the last CI run's time and core count.
      - closed
    * - R10

@@ -97,6 +97,12 @@ doc/plots.py from that run, is section 4 of doc/datasheet.md.
 |---|---|---|---|---|---|
 | stack_noise_1k | <= 10 | nV/rtHz | 7.120 | 7.980 (slow_hot) | extracted stack alone |
 
+The last CI run, `.ci/run` in a fresh clone of commit 3d05c94 with an empty HOME on
+2026-12-24, took 28.4 minutes on 8 cores (140 core-minutes, about 70 minutes on two
+cores). It was green with the same verdicts, and it repeated every figure above but the
+last digits of transient rows (settle_to_low 0.0026 mV at tt and 0.0033 mV worst,
+settle_to_high 0.0242 and 0.0278 mV, go_linear_to_high 0.0095 V worst).
+
 The drawn stack is 1762.7 x 1072 um, 1,890,700 um2 (signoff's stack.area_um2); the four
 undrawn blocks are estimated at 280,600 um2 before routing (doc/datasheet.md, section 6),
 about 2.17 mm2 in all. The IP holds about 1,503,900 um2 of MIM against the kit's

@@ -404,3 +404,17 @@ as Xafe1 with the kit's models included directly.
 - The power-up stalled near 0.4 ms with ngspice's default trapezoidal integration
   ("timestep too small"). It runs with `method=gear reltol=1e-4 trtol=1`, as the benches
   do.
+
+## 14. Scripts around the model and the layout
+
+- A CI run left `stack_flat.ext`, Magic's extraction file, untracked in the project's root,
+  where it could be committed by mistake. Magic writes the .ext file into the folder it
+  runs in. layout/extract.tcl now moves it into build/layout/ after ext2spice.
+- The first artefact comparison with common-mode cases stopped at the transistors'
+  power-up, because engafe/artefact.py wrote the .spiceinit (the kit's OSDI models) only
+  into each case's folder and not into the folder of the power-up. It is now written
+  there first, and tests/test_artefact.py checks it.
+- `make records` and `make artefact` each ran the model bench at tt again, and `make
+  artefact` ran a tone bench only to get a header and a netlist. Both now take the card,
+  header and netlist of one model run (build/signoff/eng_afe.sim.model/spec/model/tt),
+  which make rebuilds only when its sources change.
