@@ -71,6 +71,13 @@ build/layout/stack_pex.spice: build/layout/stack.gds layout/extract.tcl layout/p
 	@test -s build/layout/stack_magic.spice || { tail -5 build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/pex.py build/layout/stack_magic.spice spice/stack.spice $@
 
+# ---- element order of the extracted stack ------------------------------------------
+# the power-up and the isupply deck at fast_cold and slow_cold on three seeded random orders
+# of the extracted stack's elements (not in CI); results in build/shuffle/results.txt
+.PHONY: shuffle
+shuffle: layout
+	$(PYTHON) -m engafe.shuffle --corners fast_cold slow_cold --seeds 1 2 3
+
 # ---- behavioural model ---------------------------------------------------------------
 # The model bench compiles its own copy in each run folder; this one serves the records.
 MODEL_OSDI := build/model/eng_afe.osdi

@@ -64,9 +64,11 @@ def convert(magic_path, schematic_path, cell="stack"):
         if head[0] == "c":
             wires.append(parts)
             continue
-        if head[0] == "x":
-            fields = [p for p in parts[1:] if "=" not in p and not p.startswith("$")]
-            nets.update(fields[:-1])
+        if head[0] != "x":
+            raise PexError(f"{magic_path}: an element that is neither a device nor a "
+                           f"capacitor: {line}")
+        fields = [p for p in parts[1:] if "=" not in p and not p.startswith("$")]
+        nets.update(fields[:-1])
         body.append(line)
     if not body and not caps:
         raise PexError(f"{magic_path}: no devices in the extraction")
@@ -83,16 +85,31 @@ def convert(magic_path, schematic_path, cell="stack"):
             raise PexError(f"{magic_path}: capacitor line without a value: {' '.join(parts)}")
         value = farads(parts[3], magic_path)
         if parts[1] in nets and parts[2] in nets and value > 0:
-            kept.append(" ".join(parts[:4]))
+            kept.append(parts[1:4])
         else:
             dropped += value
-    out = [f"* {cell}: Magic's extraction ({magic_path}), parallel MIM units merged by layout/pex.py",
+    out = [f"* {cell}: Magic's extraction, parallel MIM units merged and every element in "
+           "canonical order by layout/pex.py",
            f".subckt {cell} {' '.join(ports)}"]
-    for k, ((plus, minus, params), count) in enumerate(caps.items()):
-        out.append(f"XCU{k} {plus} {minus} cap_cmim {params} m={count}")
-    out += body + kept
+    out += canonical(caps, body, kept)
     out.append(f".ends {cell}")
     return out, dropped
+
+
+# Magic names and orders the wiring capacitors differently on every run of one layout, and
+# the whole circuit's transients must not depend on that order. Every element is therefore
+# written sorted by what it connects and renamed by its place: two extractions of one layout
+# give the same file.
+def canonical(caps, body, wires):
+    lines = []
+    for k, (plus, minus, params, count) in enumerate(
+            sorted((p, n, q, c) for (p, n, q), c in caps.items())):
+        lines.append(f"XCU{k} {plus} {minus} cap_cmim {params} m={count}")
+    devices = sorted(line.split(None, 1)[1] for line in body)
+    lines += [f"XD{k} {rest}" for k, rest in enumerate(devices)]
+    pairs = sorted((min(a, b), max(a, b), value) for a, b, value in wires)
+    lines += [f"C{k} {a} {b} {value}" for k, (a, b, value) in enumerate(pairs)]
+    return lines
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -100,9 +117,10 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 def farads(text, path):
     hit = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
-    if not hit:
-        raise PexError(f"{path}: capacitance {text!r} is not a number")
-    return float(hit.group(1)) * SUFFIX.get(hit.group(2), 1.0)
+    try:
+        return float(hit.group(1)) * SUFFIX.get(hit.group(2), 1.0)
+    except (AttributeError, ValueError):
+        raise PexError(f"{path}: capacitance {text!r} is not a number") from None
 
 
 def main(argv=None):
