@@ -1,6 +1,6 @@
-eng_afe ac: gain at 1 kHz and -3 dB points, high and low range
+eng_afe ac: gain at 1 kHz, -3 dB points and supply rejection, high and low range
 * ---------------------------------------------------------------------------------------
-* ac.sp  gain and band edges in both ranges
+* ac.sp  gain, band edges and supply rejection in both ranges
 * ---------------------------------------------------------------------------------------
 .include spice/eng_afe.spice
 .include benches/include/drive.spice
@@ -33,14 +33,28 @@ let sn3=v(xdut.xcore.xstk.sn3)
 let go=v(xdut.go)
 wrdata ac_op.txt itop sn1 sp2 sn2 sp3 sn3 go
 
-* high range
+* high range, then VDD to OUT with the same sweep (RANGE, a CMOS high, rides on VDD)
 ac dec 20 0.1 1meg
 wrdata ac_high.txt v(out)
+alter vd acmag=0
+alter vdd acmag=1
+alter vrng acmag=1
+op
+ac dec 20 0.1 1meg
+wrdata ac_high_supply.txt v(out)
 
-* low range
+* low range, the same two
 alter vrng dc=0
+alter vrng acmag=0
+alter vd acmag=1
+alter vdd acmag=0
 op
 ac dec 20 0.1 1meg
 wrdata ac_low.txt v(out)
+alter vd acmag=0
+alter vdd acmag=1
+op
+ac dec 20 0.1 1meg
+wrdata ac_low_supply.txt v(out)
 .endc
 .end

@@ -18,6 +18,7 @@ NGSPICE_LIMIT_S = 3600
 FIRST_STEP = "10u"
 RETRY_STEP = "2u"
 STARTUP_GUIDES = ("10u", "2u")
+UNAIDED = ("startup", "ramp")
 TRAN_LINE = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)" + FIRST_STEP + r"\s+uic\s*$", re.MULTILINE)
 
 # the gain stage's range logic and the switched capacitor's far plate: their levels
@@ -267,22 +268,22 @@ def power_up(env, folder):
 
 # ---- one run --------------------------------------------------------------------------
 
-def run_startup(env, folder):
-    """The start-up bench: no aid and no start values, from zero charge; once more with
-    the finer guide through the releases if Newton collapses there."""
-    deck = os.path.join(ROOT, "benches", "startup.sp")
+def run_unaided(env, folder, name):
+    """A bench with no aid and no start values, from zero charge (startup, ramp); once more
+    with the finer guide if Newton collapses."""
+    deck = os.path.join(ROOT, "benches", f"{name}.sp")
     for k, guide in enumerate(STARTUP_GUIDES):
         compose(deck, env, os.path.join(folder, "run.sp"), [f".param guide={guide}"])
         try:
-            run_ngspice(folder, "run.sp", "run.log", "startup")
+            run_ngspice(folder, "run.sp", "run.log", name)
         except BenchError:
             collapsed = log_says(os.path.join(folder, "run.log"), "timestep too small")
             if k + 1 == len(STARTUP_GUIDES) or not collapsed:
                 raise
             os.replace(os.path.join(folder, "run.log"), os.path.join(folder, f"run_{guide}.log"))
             continue
-        return post.figures("startup", folder) + [("guide_us", float(guide.rstrip("u")))]
-    raise BenchError("startup: no run finished")
+        return post.figures(name, folder) + [("guide_us", float(guide.rstrip("u")))]
+    raise BenchError(f"{name}: no run finished")
 
 
 def run(name):
@@ -291,8 +292,8 @@ def run(name):
     env = environment()
     folder = env["SIGNOFF_DIR"]
     write_spiceinit(folder, env["OSDI"])
-    if name == "startup":
-        return run_startup(env, folder)
+    if name in UNAIDED:
+        return run_unaided(env, folder, name)
 
     raw = power_up(env, folder)
     vdd = vdd_of(env["SIGNOFF_HEADER"])

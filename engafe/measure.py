@@ -174,6 +174,74 @@ def log_crossing(f1, f2, y1, y2, level):
     return math.exp(math.log(f1) + a * (math.log(f2) - math.log(f1)))
 
 
+def supply_rejection(freq, h_signal, h_supply, f_lo, f_hi):
+    """(worst rejection in dB, its frequency in Hz) over f_lo to f_hi.
+
+    The rejection is 20 log10(|h_signal| / |h_supply|) on the sweep's own points; the band's
+    ends are added by interpolating it on log frequency. Both responses share one grid."""
+    f, hs = _axis("frequency", freq, h_signal, "signal response", complex_ok=True, positive=True)
+    _, hp = _axis("frequency", f, h_supply, "supply response", complex_ok=True)
+    if np.any(np.abs(hs) == 0) or np.any(np.abs(hp) == 0):
+        raise MeasureError("response: zero magnitude")
+    if not (0 < f_lo < f_hi):
+        raise MeasureError(f"band: need 0 < f_lo < f_hi, got {f_lo} and {f_hi}")
+    if f_lo < f[0] or f_hi > f[-1]:
+        raise MeasureError(f"band {f_lo}-{f_hi} Hz is outside the data ({f[0]}-{f[-1]} Hz)")
+    ratio = 20 * np.log10(np.abs(hs) / np.abs(hp))
+    ends = np.interp(np.log([f_lo, f_hi]), np.log(f), ratio)
+    inside = (f > f_lo) & (f < f_hi)
+    fb = np.concatenate(([f_lo], f[inside], [f_hi]))
+    rb = np.concatenate(([ends[0]], ratio[inside], [ends[1]]))
+    i = int(np.argmin(rb))
+    return float(rb[i]), float(fb[i])
+
+
+def supply_events(time, vdd, dip_depth=0.1, tolerance=1e-3):
+    """(ramp end, dip start, dip end) in s of a supply record that ramps to its final level,
+    dips and returns.
+
+    The final level is the record's highest value. The ramp ends at the first sample within
+    tolerance of it. The dip is the first later fall of more than dip_depth below it; it
+    starts at the last sample at the final level before that fall and ends at the first
+    sample back at that level."""
+    t, v = _axis("time", time, vdd, "supply")
+    final = float(np.max(v))
+    level = v >= final - tolerance
+    up = np.nonzero(level)[0]
+    if up.size == 0 or up[0] == 0:
+        raise MeasureError("the supply does not ramp up to its final level")
+    i_ramp = int(up[0])
+    low = np.nonzero(v[i_ramp:] < final - dip_depth)[0]
+    if low.size == 0:
+        raise MeasureError(f"no dip of more than {dip_depth} V after the ramp")
+    i_low = i_ramp + int(low[0])
+    i_start = i_low - 1
+    while not level[i_start]:
+        i_start -= 1
+    back = np.nonzero(level[i_low:])[0]
+    if back.size == 0:
+        raise MeasureError("the supply does not return to its final level after the dip")
+    return float(t[i_ramp]), float(t[i_start]), float(t[i_low + int(back[0])])
+
+
+def crossings(time, v, ref, rising):
+    """Times where v crosses ref (an array or a number) upwards (rising) or downwards,
+    interpolated linearly between samples."""
+    t, y = _axis("time", time, v, "signal")
+    r = np.broadcast_to(np.asarray(ref, dtype=float), y.shape)
+    if not np.all(np.isfinite(r)):
+        raise MeasureError("reference: holds NaN or infinite values")
+    d = y - r
+    above = d > 0
+    hits = np.nonzero(above[1:] != above[:-1])[0]
+    if rising:
+        hits = hits[above[hits + 1]]
+    else:
+        hits = hits[~above[hits + 1]]
+    a = d[hits] / (d[hits] - d[hits + 1])
+    return [float(x) for x in t[hits] + a * (t[hits + 1] - t[hits])]
+
+
 def settling_distance(time, v, t_from, t_ref):
     """Settling distance: the largest |v(t) - v(t_ref)| over t_from <= t <= t_ref (v
     interpolated at both ends)."""

@@ -16,6 +16,8 @@ TONE_HZ = 1000.0
 TONE_PEAK_V = 20e-6          # the tone benches' differential source, peak
 NOISE_BAND_HZ = (200.0, 4000.0)
 NEF_BW_HZ = 3800.0           # the specification's BW for NEF
+PSRR_BAND_HZ = (100.0, 4000.0)
+RAMP_WINDOW_S = (0.150, 0.250)   # after the ramp's end and after the dip's end
 
 
 class PostError(RuntimeError):
@@ -70,6 +72,16 @@ def post_ac(folder):
         lo, hi = m.band_edges(f, h)
         _emit(f"flo_{rng}_hz", lo)
         _emit(f"fhi_{rng}_hz", hi)
+
+        # supply rejection, the same sweep driven from VDD alone
+        path = f"ac_{rng}_supply.txt"
+        ts = _load(folder, path)
+        fs = _col(ts, "frequency", path).real
+        if fs.size != f.size or np.any(np.abs(fs - f) > 1e-9 * f):
+            raise PostError(f"ac_{rng}.txt and {path} are on different frequency grids")
+        worst, at = m.supply_rejection(f, h, _col(ts, "v(out)", path), *PSRR_BAND_HZ)
+        _emit(f"psrr_{rng}_db", worst)
+        _emit(f"psrr_{rng}_hz", at)
 
 
 def _noise_density(folder, path):
@@ -135,14 +147,17 @@ def post_isupply(folder):
     _emit("idd_ua", m.mean_over(time, idd, 1e-3, time[-1]) * 1e6)
 
 
-def _tone_gain(folder, path, t_from, t_to):
-    t = _transient(folder, path)
-    time = _col(t, "time", path).real
-    out = _col(t, "v(out)", path).real
+def _fitted_gain_db(time, out, t_from, t_to, path):
     amp = m.tone_amplitude(time, out, TONE_HZ, t_from, t_to)
     if amp <= 0:
         raise PostError(f"{path}: no tone at the output")
     return 20 * math.log10(amp / TONE_PEAK_V)
+
+
+def _tone_gain(folder, path, t_from, t_to):
+    t = _transient(folder, path)
+    time = _col(t, "time", path).real
+    return _fitted_gain_db(time, _col(t, "v(out)", path).real, t_from, t_to, path)
 
 
 def post_tone(folder):
@@ -206,6 +221,45 @@ def post_startup(folder):
         _emit(f"{node}_v", m.mean_over(time, _col(t, node, path).real, 1.005, 1.015))
 
 
+def post_ramp(folder):
+    path = "ramp.txt"
+    t = _transient(folder, path)
+    time = _col(t, "time", path).real
+    vdd = _col(t, "supply", path).real
+    out = _col(t, "v(out)", path).real
+    pairs = [(_col(t, f"cm{k}", path).real, _col(t, f"ref{k}", path).real) for k in (1, 2, 3)]
+    fs = _col(t, "fs", path).real
+    ramp_end, dip_start, dip_end = m.supply_events(time, vdd)
+
+    # gain and pair common modes after the ramp and after the dip
+    for stage, t0 in (("ramp", ramp_end), ("dip", dip_end)):
+        t_from, t_to = t0 + RAMP_WINDOW_S[0], t0 + RAMP_WINDOW_S[1]
+        _emit(f"{stage}_gain_db", _fitted_gain_db(time, out, t_from, t_to, path))
+        errs = []
+        for k, (sense, ref) in enumerate(pairs, start=1):
+            err = m.max_abs_deviation(time, sense, ref, t_from, t_to)
+            _emit(f"{stage}_cm{k}_err_mv", err * 1e3)
+            errs.append(err)
+        _emit(f"{stage}_cm_err_mv", m.worst(errs) * 1e3)
+
+    # fast-settle against the supply events
+    # FS is high while above half of VDD (and 0.25 V). A release that never came, or a dip
+    # that did not re-arm it, leaves its timing figure out; fs_rearmed tells the second case.
+    _emit("vdd_dip_v", float(np.min(vdd[(time >= dip_start) & (time <= dip_end)])))
+    high = np.maximum(0.5 * vdd, 0.25)
+    falls = m.crossings(time, fs, high, rising=False)
+    rises = m.crossings(time, fs, high, rising=True)
+    before = [x for x in falls if x < dip_start]
+    if before:
+        _emit("fs_ramp_end_ms", (before[-1] - ramp_end) * 1e3)
+        _emit("fs_ramp_vdd_v", float(np.interp(before[-1], time, vdd)))
+    rearmed = [x for x in rises if x >= dip_start]
+    _emit("fs_rearmed", 1.0 if rearmed else 0.0)
+    after = [x for x in falls if rearmed and x > rearmed[0]]
+    if after:
+        _emit("fs_dip_end_ms", (after[-1] - dip_end) * 1e3)
+
+
 BENCHES = {
     "ac": post_ac,
     "noise": post_noise,
@@ -219,6 +273,7 @@ BENCHES = {
     "loop_cmfb": post_loop_cmfb,
     "loop_gain": post_loop_gain,
     "startup": post_startup,
+    "ramp": post_ramp,
 }
 
 

@@ -251,7 +251,7 @@ def test_startup_is_rerun_with_the_finer_guide_after_a_collapse(tmp_path, monkey
 
     monkeypatch.setattr(bench, "run_ngspice", fake_run)
     monkeypatch.setattr(bench.post, "figures", lambda name, folder: [("cm_err_mv", 1.0)])
-    figures = bench.run_startup(_fake_env(tmp_path), str(tmp_path))
+    figures = bench.run_unaided(_fake_env(tmp_path), str(tmp_path), "startup")
     assert ".param guide=10u" in decks[0] and ".param guide=2u" in decks[1]
     assert ("guide_us", 2.0) in figures
     assert os.path.exists(tmp_path / "run_10u.log")

@@ -269,6 +269,9 @@ def test_post_ac_reads_complex_columns(tmp_path, capsys):
         h = _bandpass(f, 100.0, 6000.0, gain=g)
         _write_table(tmp_path / f"ac_{rng}.txt", ["frequency", "v(out)", "v(out)"],
                      [f, h.real, h.imag])
+        hs = _supply_path(f, 1000.0, rising=True)
+        _write_table(tmp_path / f"ac_{rng}_supply.txt", ["frequency", "v(out)", "v(out)"],
+                     [f, hs.real, hs.imag])
     _write_table(tmp_path / "ac_op.txt", ["itop", "sn1", "sp2", "sn2", "sp3", "sn3", "go"],
                  [np.array([v]) for v in (2.85, 1.93, 1.83, 1.17, 1.07, 0.3, 1.65)])
     assert post.main(["ac", str(tmp_path)]) == 0
@@ -279,6 +282,30 @@ def test_post_ac_reads_complex_columns(tmp_path, capsys):
     assert float(out["flo_high_hz"]) == pytest.approx(lo, rel=3e-3)
     assert float(out["fhi_low_hz"]) == pytest.approx(hi, rel=3e-3)
     assert float(out["gain_high_db"]) - float(out["gain_low_db"]) == pytest.approx(20.0, abs=1e-3)
+    f0 = np.array([4000.0])
+    want = 20 * math.log10(abs(_bandpass(f0, 100.0, 6000.0, 1000.0)[0])
+                           / abs(_supply_path(f0, 1000.0, rising=True)[0]))
+    assert float(out["psrr_low_db"]) == pytest.approx(want, abs=0.02)
+    assert float(out["psrr_low_hz"]) == pytest.approx(4000.0)
+    assert float(out["psrr_high_db"]) - float(out["psrr_low_db"]) == pytest.approx(20.0, abs=1e-3)
+
+
+def test_post_ac_without_its_supply_sweep_or_on_another_grid_fails(tmp_path, capsys):
+    f = np.logspace(0, 6, 241)
+    for rng in ("high", "low"):
+        h = _bandpass(f, 100.0, 6000.0, gain=1000.0)
+        _write_table(tmp_path / f"ac_{rng}.txt", ["frequency", "v(out)", "v(out)"],
+                     [f, h.real, h.imag])
+    _write_table(tmp_path / "ac_op.txt", ["itop", "sn1", "sp2", "sn2", "sp3", "sn3", "go"],
+                 [np.array([1.0]) for _ in range(7)])
+    assert post.main(["ac", str(tmp_path)]) == 1
+    assert "ac_high_supply.txt: no such file" in capsys.readouterr().err
+    for rng in ("high", "low"):
+        _write_table(tmp_path / f"ac_{rng}_supply.txt", ["frequency", "v(out)", "v(out)"],
+                     [f * 1.01, np.ones(f.size), np.zeros(f.size)])
+    assert post.main(["ac", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "different frequency grids" in captured.err
 
 
 def test_post_with_missing_or_garbled_input_prints_no_figure(tmp_path, capsys):
@@ -288,3 +315,84 @@ def test_post_with_missing_or_garbled_input_prints_no_figure(tmp_path, capsys):
     assert captured.out == ""
     assert "not numeric" in captured.err
     assert post.main(["nosuchbench", str(tmp_path)]) == 2
+
+
+# ---- supply rejection -----------------------------------------------------------------
+
+def _supply_path(f, corner_hz, rising):
+    s = 1j * f
+    if rising:
+        return 0.5 * (1 + s / corner_hz)
+    return 0.5 / (1 + s / corner_hz)
+
+
+@pytest.mark.parametrize("rising,worst_hz", [(True, 4000.0), (False, 100.0)])
+def test_supply_rejection_picks_the_worst_end_of_the_band(rising, worst_hz):
+    f = np.logspace(-1, 6, 141)
+    signal = _bandpass(f, 1.0, 1e5, gain=10000.0)
+    supply = _supply_path(f, 1000.0, rising)
+    want = 20 * math.log10(abs(_bandpass(np.array([worst_hz]), 1.0, 1e5, 10000.0)[0])
+                           / abs(_supply_path(np.array([worst_hz]), 1000.0, rising)[0]))
+    got, at = m.supply_rejection(f, signal, supply, 100.0, 4000.0)
+    assert at == pytest.approx(worst_hz)
+    assert got == pytest.approx(want, abs=0.02)
+
+
+def test_supply_rejection_finds_a_peak_inside_the_band():
+    f = np.logspace(-1, 6, 141)
+    signal = np.full(f.size, 1000.0 + 0j)
+    supply = 0.01 + 0.09 * np.exp(-np.log(f / 1000.0) ** 2)
+    got, at = m.supply_rejection(f, signal, supply, 100.0, 4000.0)
+    assert at == pytest.approx(1000.0, rel=1e-9)
+    assert got == pytest.approx(20 * math.log10(1000.0 / 0.1), abs=1e-9)
+
+
+def test_supply_rejection_of_bad_input_fails():
+    f = np.logspace(-1, 6, 141)
+    h = np.ones(f.size)
+    with pytest.raises(m.MeasureError, match="differ in length"):
+        m.supply_rejection(f, h, h[:-1], 100.0, 4000.0)
+    with pytest.raises(m.MeasureError, match="NaN"):
+        m.supply_rejection(f, h, np.where(f > 1e3, np.nan, 1.0), 100.0, 4000.0)
+    with pytest.raises(m.MeasureError, match="not numeric"):
+        m.supply_rejection(f, h, ["garbled"] * f.size, 100.0, 4000.0)
+    with pytest.raises(m.MeasureError, match="supply response"):
+        m.supply_rejection(f, h, None, 100.0, 4000.0)
+    with pytest.raises(m.MeasureError, match="outside the data"):
+        m.supply_rejection(f[f > 200], h[f > 200], h[f > 200], 100.0, 4000.0)
+    with pytest.raises(m.MeasureError, match="zero magnitude"):
+        m.supply_rejection(f, h, np.zeros(f.size), 100.0, 4000.0)
+
+
+# ---- supply ramp and dip --------------------------------------------------------------
+
+def _ramp_supply(t, vdd=3.3):
+    return np.interp(t, [0, 0.1, 0.35, 0.35001, 0.35101, 0.35102, 1.0],
+                     [0, vdd, vdd, 2.0, 2.0, vdd, vdd])
+
+
+def test_supply_events_of_a_ramp_and_a_dip():
+    t = np.unique(np.concatenate((np.linspace(0, 0.6, 6001),
+                                  [0.35001, 0.35101, 0.35102])))
+    ramp_end, dip_start, dip_end = m.supply_events(t, _ramp_supply(t))
+    assert (ramp_end, dip_start, dip_end) == (pytest.approx(0.1), pytest.approx(0.35),
+                                              pytest.approx(0.35102))
+
+
+def test_supply_without_a_dip_or_a_return_fails():
+    t = np.linspace(0, 0.6, 601)
+    with pytest.raises(m.MeasureError, match="no dip"):
+        m.supply_events(t, np.minimum(t / 0.1, 1) * 3.3)
+    with pytest.raises(m.MeasureError, match="does not ramp"):
+        m.supply_events(t, np.full(t.size, 3.3))
+    with pytest.raises(m.MeasureError, match="does not return"):
+        m.supply_events(t, np.where(t < 0.351, _ramp_supply(t), 2.0))
+
+
+def test_crossings_both_ways_against_a_moving_reference():
+    t = np.linspace(0, 1, 1001)
+    ref = 0.5 * t
+    v = np.where((t > 0.2) & (t < 0.6), t, 0.0)
+    assert m.crossings(t, v, ref, rising=True) == [pytest.approx(0.2005, abs=1e-3)]
+    assert m.crossings(t, v, ref, rising=False) == [pytest.approx(0.6, abs=1e-3)]
+    assert m.crossings(t, np.zeros(t.size), 1.0, rising=True) == []
