@@ -1,6 +1,6 @@
 # Test inputs written for the project's tests
 
-The folders hold inputs that the tests read. The first three are bench run folders as a deck
+The folders hold inputs that the tests read. The first four are bench run folders as a deck
 would leave them, written to test how the post scripts handle bad input:
 
 - `garbled/noise.txt`, a noise table with a non-numeric field (line 3);
