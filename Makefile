@@ -7,7 +7,7 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 CONFIG      := signoff/eng_afe.toml
 STACK       := signoff/stack.toml
-BENCHES     := ac noise cmrr settle isupply tone cmwin loop_cmfb loop_gain startup nef model
+BENCHES     := ac noise cmrr settle isupply tone cmwin loop_cmfb loop_gain startup ramp nef model
 BLOCK_DECKS := $(sort $(filter-out benches/blocks/gain_tb_%.sp,$(wildcard benches/blocks/*.sp)))
 
 .PHONY: all tt test pytest signoff pending blocks layout clean model model-tt
