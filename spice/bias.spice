@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------------------
-* bias.spice  bias lines, ITOP, references and power-on fast-settle
+* bias.spice  bias lines, ITOP, references and supply-detected fast-settle
 * ---------------------------------------------------------------------------------------
 .subckt bias VDD VSS IBIAS ITOP VREF VB FS FSB VBN VBNC VBP VBPC
 
@@ -17,10 +17,8 @@ XMNRC IBIAS VBNC  nr  VSS sg13_hv_nmos w=1u l=2u  m=10
 * operating point unconverged at fast_hot (benches/noise.sp, ac.sp).
 XRL   IBIAS VBN VSS rppd w=2u l=1u
 
-* 2 pF on the pin, with the diode's ~40 kohm a ~80 ns node. The "timestep too small at
-* node ibias" once blamed on this pin came from NaN spread from elsewhere: ibias is only
-* the first node that ngspice checks (the trigger's Y, below).
-XCIB  IBIAS VSS cap_cmim w=36u l=36u
+* 2 pF on the pin, with the diode's ~40 kohm a ~80 ns node
+XCIB  IBIAS VSS cap_cmim w=26u l=25u m=2
 
 * Off PMOS (gate and source at VDD) whose drain junction clamps IBIAS to ~VDD + 0.6 V while
 * the loop below is still dead early in the supply ramp; an ideal bench source would
@@ -66,10 +64,10 @@ XMSU  VBP IBIAS VBNC VSS sg13_hv_nmos w=1u l=2u
 * ---------------------------------------------------------------------------------------
 * decoupling and wire loads of the lines that go to every block
 * ---------------------------------------------------------------------------------------
-XCN   VBN  VSS cap_cmim w=40u l=50u
-XCNC  VBNC VSS cap_cmim w=40u l=50u
-XCP   VBP  VDD cap_cmim w=40u l=50u
-XCPC  VBPC VDD cap_cmim w=40u l=50u
+XCN   VBN  VSS cap_cmim w=25u l=20u m=4
+XCNC  VBNC VSS cap_cmim w=25u l=20u m=4
+XCP   VBP  VDD cap_cmim w=25u l=20u m=4
+XCPC  VBPC VDD cap_cmim w=25u l=20u m=4
 XCw1  VBN  VSS cparasitic c=200f
 XCw2  VBNC VSS cparasitic c=200f
 XCw3  VBP  VSS cparasitic c=200f
@@ -100,103 +98,165 @@ XCT   VBTC VDD cap_cmim w=20u l=20u
 XCw5  ITOP VSS cparasitic c=50f
 
 * ---------------------------------------------------------------------------------------
-* VREF and VB: two rhigh ladders of ten equal segments each, VDD to VSS
+* VREF and VB: a unit current each into rppd to VSS
 * ---------------------------------------------------------------------------------------
-* 10 x ~3.6 Mohm (w=0.5u l=1116u each; the model narrows w to 0.42u) carry 0.091 uA per
-* ladder at tt and 0.147 uA at fast_hot (bcs, 70 C; bias_dc.sp). The block draws 0.79 uA
-* at tt with one ladder, IBIAS and ITOP excluded, and the second adds 0.09 uA. Equal
-* segments hold the ratios over the corners: VREF at 5/10 of VDD, VB at 3/10.
-* Keep the two ladders apart. One ladder for both (the first cut) closed a positive loop
-* around the gain stage: GO -> the buffer's Chp and Rhp -> VB -> two segments -> VREF ->
-* 10 C0 -> the OTA's + input. With the gain loop broken its return ratio turned 270 deg the
-* wrong way between 10 Hz and 1 kHz (benches/loop_gain.sp, tt), and it disappeared with
-* VREF held by an ideal capacitor.
-* VREF ladder
-XRL1  VSS  nl1  VSS rhigh w=0.5u l=1116u
-XRL2  nl1  nl2  VSS rhigh w=0.5u l=1116u
-XRL3  nl2  nl3  VSS rhigh w=0.5u l=1116u
-XRL4  nl3  nl4  VSS rhigh w=0.5u l=1116u
-XRL5  nl4  VREF VSS rhigh w=0.5u l=1116u
-XRL6  VREF nl6  VSS rhigh w=0.5u l=1116u
-XRL7  nl6  nl7  VSS rhigh w=0.5u l=1116u
-XRL8  nl7  nl8  VSS rhigh w=0.5u l=1116u
-XRL9  nl8  nl9  VSS rhigh w=0.5u l=1116u
-XRL10 nl9  VDD  VSS rhigh w=0.5u l=1116u
+* The unit current is IBIAS/10 whatever the supply, so both levels are referred to VSS
+* and move only with rppd (+-10 % over corners, +170 ppm/K). VREF's string of four equal
+* units is tapped at three (LEVEL, ~1.08 V), the supply detector's reference.
+* Keep VREF and VB apart: one ladder for both closed a positive loop around the gain
+* stage through the buffer's high-pass (benches/loop_gain.sp, tt).
+* The sources mirror a local diode (VBR), not VBP. VBP carries ~0.3 pF to VSS, which let
+* 4 kHz supply ripple into the unit current (0.05 V/V on VREF, 0.12 V/V on VB).
+* The 40 um PMOS put VBR ~1.05 V below VDD, which halves the gate-induced drain leakage
+* of the diode's NMOS cascode at 3.6 V; it made VREF move 0.009 V/V at DC.
+* The diode's sink is four in series of four unit devices in parallel: the unit current
+* with a quarter of a unit's mismatch, which sets the detector's thresholds.
+XMGN1 ngr1 VBN  VSS  VSS sg13_hv_nmos w=1u l=10u m=4
+XMGN2 ngr2 VBN  ngr1 VSS sg13_hv_nmos w=1u l=10u m=4
+XMGN3 ngr3 VBN  ngr2 VSS sg13_hv_nmos w=1u l=10u m=4
+XMGN4 ngr  VBN  ngr3 VSS sg13_hv_nmos w=1u l=10u m=4
+XMGNC VBR  VBNC ngr  VSS sg13_hv_nmos w=1u l=2u
+XMGR  pgr  VBR  VDD VDD sg13_hv_pmos w=2u l=40u
+XMGRC VBR  VBPC pgr VDD sg13_hv_pmos w=2u l=2u
 
-* VB ladder
-XRB1  VSS  nb1l VSS rhigh w=0.5u l=1116u
-XRB2  nb1l nb2l VSS rhigh w=0.5u l=1116u
-XRB3  nb2l VB   VSS rhigh w=0.5u l=1116u
-XRB4  VB   nb4l VSS rhigh w=0.5u l=1116u
-XRB5  nb4l nb5l VSS rhigh w=0.5u l=1116u
-XRB6  nb5l nb6l VSS rhigh w=0.5u l=1116u
-XRB7  nb6l nb7l VSS rhigh w=0.5u l=1116u
-XRB8  nb7l nb8l VSS rhigh w=0.5u l=1116u
-XRB9  nb8l nb9l VSS rhigh w=0.5u l=1116u
-XRB10 nb9l VDD  VSS rhigh w=0.5u l=1116u
+XMRP  nrp  VBR  VDD VDD sg13_hv_pmos w=2u l=40u
+XMRPC VREF VBPC nrp VDD sg13_hv_pmos w=2u l=2u
+XRR1  VSS   LEVEL VSS rppd w=0.5u l=20868u
+XRR2  LEVEL VREF  VSS rppd w=0.5u l=6956u
+
+XMBB  nbb  VBR  VDD VDD sg13_hv_pmos w=2u l=40u
+XMBBC VB   VBPC nbb VDD sg13_hv_pmos w=2u l=2u
+XRB   VSS  VB   VSS rppd w=0.5u l=18284u
 
 * VREF feeds a gate, a pseudo-resistor and capacitor far plates: 10 pF holds it (corner
-* ~1.8 kHz with the ladder's ~9 Mohm). VB sees ~7.6 Mohm (tt), in series with the
-* buffer's Rhp.
-XCR   VREF VSS cap_cmim w=80u l=83u
+* ~1.1 kHz with its 14.1 Mohm). VB sees 9.3 Mohm in series with the buffer's Rhp.
+XCR   VREF VSS cap_cmim w=30u l=27.5u m=8
 XCB   VB   VSS cap_cmim w=30u l=30u
 XCw6  VREF VSS cparasitic c=100f
 XCw7  VB   VSS cparasitic c=100f
 
 * ---------------------------------------------------------------------------------------
-* fast-settle: a current timer and a Schmitt trigger
+* supply detector
 * ---------------------------------------------------------------------------------------
-* One PMOS of the unit's width and 50 times its length on VBP (the same as 50 units in
-* series) gives ~IBIAS/500 (~1.9 nA) into CX (9.6 pF) from zero charge. The pulse lasts
-* until X reaches the trigger's upper threshold, 15.2-15.6 ms over the five corners
-* (bias_fs.sp); C and the threshold's share of VDD move in opposite directions at the
-* slow and fast corners. At DC X sits at VDD and the timer carries no current (~2 nA
-* while it runs).
-XMTI  X VBP VDD VDD sg13_hv_pmos w=2u l=500u
-XCX   X VSS cap_cmim w=80u l=80u
-XCw8  X VSS cparasitic c=20f
+* 19 equal rhigh units (w=0.5u l=1116u, ~3.6 Mohm each) from VDD to VSS, SENSE at 8.
+* SENSE meets LEVEL at VDD = 19/8 LEVEL (~2.57 V at tt). Above it RESET falls and its
+* PMOS shorts the top unit, so VDD must fall to 18/8 LEVEL (~2.44 V) before RESET
+* returns. Both carry rppd's corner spread (-10.4 % to +10.8 %) and LEVEL's mismatch
+* (~0.8 % rms); the upper one is centred to stay below 3.0 V at slow_hot with 3 sigma.
+XRD1  VSS   SENSE VSS rhigh w=0.5u l=8928u
+XRD2  SENSE TRIP  VSS rhigh w=0.5u l=2232u
+XRD3  TRIP  dtop  VSS rhigh w=0.5u l=8928u
+XRD4  dtop  VDD   VSS rhigh w=0.5u l=1116u
+XMHY  dtop  RESET VDD VDD sg13_hv_pmos w=1u l=1u
 
-* Schmitt trigger (inverting)
-XMS1  sa X VDD VDD sg13_hv_pmos w=1u   l=4u
-XMS2  Y  X sa  VDD sg13_hv_pmos w=1u   l=4u
-XMS3  Y  X sb  VSS sg13_hv_nmos w=0.5u l=4u
-XMS4  sb X sc  VSS sg13_hv_nmos w=0.5u l=4u
+* NMOS pair at ~1.08 V, mirror output on the LEVEL side: Z is high above the threshold.
+* Until the bias loop runs (VDD below ~1.2 V) VBN sits at VDD and LEVEL at VSS, and the
+* pair would read the missing reference as a high supply. XMDT1 keeps the tail off until
+* LEVEL is above ~0.7 V, past SENSE at that supply; it is long because a 4u/1u device
+* conducted from 0.4 V and let RESET fall for 0.4 ms at the hot corners.
+XMDA  dma   SENSE dtail VSS sg13_hv_nmos w=10u l=4u
+XMDB  Z     LEVEL dtail VSS sg13_hv_nmos w=10u l=4u
+XMDL  dma   dma   VDD   VDD sg13_hv_pmos w=2u  l=10u
+XMDM  Z     dma   VDD   VDD sg13_hv_pmos w=2u  l=10u
+XMDT0 dtail VBN   dsw   VSS sg13_hv_nmos w=1u  l=20u
+XMDT1 dsw   LEVEL VSS   VSS sg13_hv_nmos w=1u  l=20u
 
-* Two NMOS units on VBN starve the pull-down side, so the trigger draws at most 0.2 uA
-* while X ramps through the band (unstarved, the block drew 3.6-8.1 uA on average over the
-* pulse in bias_fs.sp). X must then lift the PMOS side to the edge of conduction,
-* ~0.9 VDD, before Y falls.
-XMSL  sc VBN VSS VSS sg13_hv_nmos w=1u l=10u m=2
-XMS5  sa Y VSS VDD sg13_hv_pmos w=1u   l=1u
-XMS6  sb Y VDD VSS sg13_hv_nmos w=0.5u l=1u
+* ~50 nA into 1.9 pF: Z moves at most ~25 mV/us, so the regeneration through the
+* divider takes ~0.1 ms
+XCZ   Z     VSS cap_cmim w=25u l=25u m=2
+XMRA  RESET Z   VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMRB  RESET Z   VDD VDD sg13_hv_pmos w=1u   l=10u
 
-* Y is high while the pulse runs: FSB = not Y, FS = not (not Y).
-* The drivers are long (l = 10 um), so into 5 pF FS falls in 0.6-1.1 us and FSB, which
-* follows Y's slow fall, rises in 3.1-3.9 us (bias_fs.sp, five corners), under the 10 us
-* allowed. With 0.5 um drivers (~40 ns edges) the whole circuit's transient stalled at
-* the release ("timestep too small") at some corners, and slower edges also inject less
-* charge through the 18 gate switches. In the whole circuit FS carries ~0.5 pF and falls
-* in 50-170 ns.
-XMI1  Z   Y VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMI2  Z   Y VDD VDD sg13_hv_pmos w=1u   l=0.5u
-XMF1  FS  Z VSS VSS sg13_hv_nmos w=1u   l=10u
-XMF2  FS  Z VDD VDD sg13_hv_pmos w=2u   l=10u
-XMB1  FSB Y VSS VSS sg13_hv_nmos w=1u   l=10u
-XMB2  FSB Y VDD VDD sg13_hv_pmos w=2u   l=10u
-XCw9  FS  VSS cparasitic c=200f
-XCw10 FSB VSS cparasitic c=200f
+* ---------------------------------------------------------------------------------------
+* fast-settle timer
+* ---------------------------------------------------------------------------------------
+* X is held at VSS while RESET is high and charges from the crossing on at ~1.9 nA (one
+* PMOS of the unit's width and 50 times its length on VBP) into 12 units of 30 x 30 um
+* (~16 pF). The pulse ends when X passes TRIP (10/18 VDD), ~15.6 ms at tt. TRIP follows
+* VDD and CX follows the corners' capacitance, so the 3.0 V corners (wcs, +10 %) and the
+* 3.6 V corners (bcs, -10 %) give about the same time.
+XMTI  X   VBP   VDD VDD sg13_hv_pmos w=2u l=500u
+XCX   X   VSS   cap_cmim w=30u l=30u m=12
 
-* Wire loads on the trigger's own nodes (~20 um of Metal1 each). Without them the
-* regeneration at the trip, through starved fF nodes, stalls the whole circuit's
-* transient at the fast-settle release ("timestep too small" at tt in the power-up deck).
-XCw11 sa VSS cparasitic c=10f
-XCw12 sb VSS cparasitic c=10f
-XCw13 Y  VSS cparasitic c=50f
-XCw14 Z  VSS cparasitic c=10f
+* Four NMOS units discharge X on a dip (~0.4 uA, ~0.1 ms from VDD). A switch alone
+* emptied 16 pF within one time step, and Newton did not follow.
+XMXD  X   RESET xd  VSS sg13_hv_nmos w=1u l=1u
+XMXS  xd  VBN   VSS VSS sg13_hv_nmos w=1u l=10u m=4
 
-* 1 pF on Y, so the trip regenerates over 12-15 us instead of ~2 us. On wire and gate load
-* alone (~0.1 pF, held by nA once the PMOS side is off) Newton diverged on the trip's first
-* step at four of the five corners and stopped whole-circuit runs at the release.
-XCY   Y VSS cap_cmim w=25u l=25u
+* PMOS pair at TRIP, mirror output on the TRIP side: Y is high once X has passed TRIP
+XMTT  ttail VBP  VDD   VDD sg13_hv_pmos w=2u  l=20u
+XMTA  tma   X    ttail VDD sg13_hv_pmos w=10u l=4u
+XMTB  Y     TRIP ttail VDD sg13_hv_pmos w=10u l=4u
+XMTL  tma   tma  VSS   VSS sg13_hv_nmos w=1u  l=10u
+XMTM  Y     tma  VSS   VSS sg13_hv_nmos w=1u  l=10u
+XCY   Y     VSS  cap_cmim w=25u l=25u m=2
+
+* RUN is high while the pulse lasts. At its end one PMOS unit cell lifts X to VDD, which
+* latches the end and leaves the pair with no current.
+XMRC  RUN  Y   VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMRD  RUN  Y   VDD VDD sg13_hv_pmos w=1u   l=10u
+XMND  DONE RUN VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMNE  DONE RUN VDD VDD sg13_hv_pmos w=1u   l=10u
+XMLU  nlu  VBP VDD VDD sg13_hv_pmos w=2u   l=10u
+XMLS  X    RUN nlu VDD sg13_hv_pmos w=2u   l=2u
+
+* ---------------------------------------------------------------------------------------
+* FS and FSB drivers through RC
+* ---------------------------------------------------------------------------------------
+* 3 Mohm of rhigh into 2.3 pF each, plus the lines' ~0.9 pF in the whole circuit: ~10 us
+* time constant, ~20-30 us edges. Sharp edges (~40 ns) stalled the whole circuit's
+* transient at the release, and slow ones inject less charge through the gate switches.
+XMFA  fsd  DONE VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMFB  fsd  DONE VDD VDD sg13_hv_pmos w=1u   l=10u
+XMFC  fsbd RUN  VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMFD  fsbd RUN  VDD VDD sg13_hv_pmos w=1u   l=10u
+XRF   fsd  FS   VSS rhigh w=0.5u l=930u
+XRFB  fsbd FSB  VSS rhigh w=0.5u l=930u
+XCF   FS   VSS  cap_cmim w=30u l=25u m=2
+XCFB  FSB  VSS  cap_cmim w=30u l=25u m=2
+XCw9  FS   VSS  cparasitic c=200f
+XCw10 FSB  VSS  cparasitic c=200f
+
+* ---------------------------------------------------------------------------------------
+* loads on the logic nodes
+* ---------------------------------------------------------------------------------------
+* 0.1 pF on each inverter output in the loops. On device and wire capacitance alone
+* (~10-20 fF) Newton left on the flip of RESET or RUN, and bias_supply.sp stalled at
+* some corners and time steps.
+XCRS  RESET VSS cap_cmim w=8u l=8u
+XCRN  RUN   VSS cap_cmim w=8u l=8u
+XCDN  DONE  VSS cap_cmim w=8u l=8u
+
+* wire on the other inner nodes (~20 um of Metal1 each)
+XCw8  X     VSS cparasitic c=20f
+XCw11 dtop  VSS cparasitic c=10f
+XCw12 dma   VSS cparasitic c=10f
+XCw13 dtail VSS cparasitic c=10f
+XCw14 dsw   VSS cparasitic c=10f
+XCw15 xd    VSS cparasitic c=10f
+XCw16 ttail VSS cparasitic c=10f
+XCw17 tma   VSS cparasitic c=10f
+XCw18 nlu   VSS cparasitic c=10f
+XCw19 fsd   VSS cparasitic c=10f
+XCw20 fsbd  VSS cparasitic c=10f
+
+* ---------------------------------------------------------------------------------------
+* n-well junctions to the substrate
+* ---------------------------------------------------------------------------------------
+* The MOS model has no well junction. Every PMOS well is at VDD, so these only add supply
+* current and capacitance. Each is the planned well: the devices' diffusion (w by
+* l + 0.7 um) with the kit's 0.62 um enclosure of thick-gate P+ (NW.c1) and ~1 um between
+* devices.
+* Each is the kit's ddnwpsub, written as the kit's isolbox with its p-well pin on the
+* well: its p-well diode then has no voltage, and the current and capacitance are those
+* of ddnwpsub alone. signoff's list of kit devices holds isolbox, not ddnwpsub.
+* bias-line and reference cells (XMCL .. XMBBC, 13 devices, ~780 um2)
+XDW1  VDD VDD VSS isolbox w=15u  l=52u
+* ITOP mirror, 122 devices of w=8u in two rows (~5,500 um2)
+XDW2  VDD VDD VSS isolbox w=270u l=20.5u
+* detector and timer devices but XMTI (~480 um2)
+XDW3  VDD VDD VSS isolbox w=20u  l=24u
+* XMTI, a 2 x 500 um device in a well of its own
+XDW4  VDD VDD VSS isolbox w=3.3u l=502u
 
 .ends bias

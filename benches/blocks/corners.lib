@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------------------
 * corners.lib  corner sections for the block benches
 * ---------------------------------------------------------------------------------------
-* Each section loads the kit's MOS, resistor and capacitor corners and sets the
+* Each section loads the kit's MOS, resistor, diode and capacitor corners and sets the
 * temperature and the parameter vdd, as signoff does for the project's benches.
 
 * ---------------------------------------------------------------------------------------
@@ -10,6 +10,7 @@
 .lib tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerDIO.lib dio_tt
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=3.3
@@ -18,6 +19,7 @@
 .lib slow_cold
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs
+.lib cornerDIO.lib dio_ss
 .lib cornerCAP.lib cap_wcs
 .temp 0
 .param vdd=3.0
@@ -26,6 +28,7 @@
 .lib slow_hot
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs
+.lib cornerDIO.lib dio_ss
 .lib cornerCAP.lib cap_wcs
 .temp 70
 .param vdd=3.0
@@ -34,6 +37,7 @@
 .lib fast_cold
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
+.lib cornerDIO.lib dio_ff
 .lib cornerCAP.lib cap_bcs
 .temp 0
 .param vdd=3.6
@@ -42,6 +46,7 @@
 .lib fast_hot
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
+.lib cornerDIO.lib dio_ff
 .lib cornerCAP.lib cap_bcs
 .temp 70
 .param vdd=3.6
@@ -53,6 +58,7 @@
 .lib ss_cold_hv
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs
+.lib cornerDIO.lib dio_ss
 .lib cornerCAP.lib cap_wcs
 .temp 0
 .param vdd=3.6
@@ -61,6 +67,7 @@
 .lib ff_hot_lv
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
+.lib cornerDIO.lib dio_ff
 .lib cornerCAP.lib cap_bcs
 .temp 70
 .param vdd=3.0
@@ -69,6 +76,7 @@
 .lib ss_bcs_cold
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_bcs
+.lib cornerDIO.lib dio_ss
 .lib cornerCAP.lib cap_bcs
 .temp 0
 .param vdd=3.0
@@ -77,6 +85,7 @@
 .lib ss_bcs_hot
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_bcs
+.lib cornerDIO.lib dio_ss
 .lib cornerCAP.lib cap_bcs
 .temp 70
 .param vdd=3.0
@@ -85,6 +94,7 @@
 .lib ff_wcs_cold
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_wcs
+.lib cornerDIO.lib dio_ff
 .lib cornerCAP.lib cap_wcs
 .temp 0
 .param vdd=3.6
@@ -93,6 +103,7 @@
 .lib ff_wcs_hot
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_wcs
+.lib cornerDIO.lib dio_ff
 .lib cornerCAP.lib cap_wcs
 .temp 70
 .param vdd=3.6
