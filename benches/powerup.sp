@@ -23,17 +23,16 @@ Cl      out   0     5p
 Xdut    vdd 0 inp inn out range ibias eng_afe
 
 * engafe.bench runs this before every whole-circuit bench, on the run's own header and
-* netlist, and takes the block-level node voltages at its end as the run's .nodeset lines.
-* Stop once fast-settle has ended (15.2-15.8 ms with mismatch), before the gain stage's
-* delayed release (16.8-17.1 ms at the fast corners), an edge where Newton diverged in
-* some mismatch samples. The gain stage's logic takes no start value; with the aids its
-* reset state and its released state are the same DC circuit.
+* netlist, and takes the IP's node voltages at its end (nodes inside the kit's devices
+* included) as the run's .nodeset lines. It runs on past fast-settle's end (16.1-16.6 ms
+* after a 1 ms ramp) and the gain stage's delayed release, so that every block is at rest
+* when the values are taken. With the aids the gain stage's reset state and its released
+* state are the same DC circuit.
 .control
 set num_threads=1
 set filetype=ascii
 save all
-stop when time gt 14m when v(xdut.xcore.fs) lt 0.15 when v(xdut.xcore.fsb) gt 2.7
-tran 10u 25m 14m 10u uic
+tran 10u 22m 21.9m 10u uic
 write powerup.raw
 .endc
 .end

@@ -12,7 +12,7 @@ from engafe import post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POWERUP = os.path.join(ROOT, "benches", "powerup.sp")
-POWERUP_MIN_S = 14e-3
+POWERUP_MIN_S = 22e-3
 BLOCKS = ("stack", "summer", "gain", "buffer", "bias")
 NGSPICE_LIMIT_S = 3600
 FIRST_STEP = "10u"
@@ -21,19 +21,15 @@ STARTUP_GUIDES = ("10u", "2u")
 UNAIDED = ("startup", "ramp")
 TRAN_LINE = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)" + FIRST_STEP + r"\s+uic\s*$", re.MULTILINE)
 
-# the gain stage's range logic and the switched capacitor's far plate: their levels
-# follow RANGE, and the power-up runs in high range while some analyses are in low range
+# the gain stage's range logic, the switched capacitor's far plate and the delay cells'
+# capacitors: their levels follow RANGE, and the power-up runs in high range while some
+# analyses are in low range
 GAIN_LOGIC = {"ra", "rb", "rd", "rdn", "rdb", "drs", "dra", "drb", "p", "s", "sb", "na",
-              "nb", "g", "fsd", "fdn", "fdb", "dfs", "dfa", "dfb"}
+              "nb", "g", "fsd", "fdn", "fdb", "dfs", "dfa", "dfb", "xcdr", "xcdf"}
 
-# The fast-settle timer X and its Schmitt trigger (Y, Z and the inner nodes sa, sb, sc)
-# are held by nA to pA near-off devices at DC. Whether Newton converges from the power-up's
-# values there or without them is numerical luck that differs from run to run (tone at
-# slow_hot converged only without sa, sb, sc; ac at fast_hot only with Y and Z): each run
-# tries these sets of dropped bias nodes in turn, all other start values the same; the
-# last drops every node of the bias block (a cmrr sample at slow_hot needed it).
-TRIGGER_DROPS = ((), ("sa", "sb", "sc"), ("x", "sa", "sb", "sc"), ("x", "y", "z", "sa", "sb", "sc"),
-                 ("*",))
+# A run whose operating point falls back to a transient one is repeated once without the
+# bias block's start values, every other start value the same.
+TRIGGER_DROPS = ((), ("*",))
 
 # The stability benches break a loop inside a wrapper (benches/include/open.spice), whose
 # nets the power-up does not have: each takes the start value of the net it splits.
@@ -178,36 +174,35 @@ def read_ascii_raw(path):
 
 
 def block_node(name):
-    """The node of a v(...) name if it is a net of the IP's own netlists, else None.
+    """The node of a v(...) name if it is a node of the IP in this run's netlist, else None.
 
-    Kept: xdut.NET, xdut.xcore.NET and xdut.xcore.BLOCK.NET. A deeper name is a node
-    inside a device (a kit subcircuit's internal node) or inside a cell that extraction
-    flattens, and is dropped, as are the gain stage's range logic nodes.
+    Every node under xdut is kept, those inside the kit's devices too (a MIM's node behind
+    its series resistor, a resistor's thermal node): the power-up ran on this run's own
+    netlist, so each of them exists, and a node left out starts Newton at 0 V beside a
+    terminal at its level (one fast_hot operating point then went to NaN). The gain stage's
+    range logic is dropped, as are bench nets and branch currents.
     """
     if not (name.startswith("v(xdut.") and name.endswith(")")) or "#" in name:
         return None
     node = name[2:-1]
     parts = node.split(".")
-    if len(parts) == 2:
-        return node
-    if len(parts) == 3 and parts[1] == "xcore":
-        return node
-    if len(parts) == 4 and parts[1] == "xcore" and parts[2].startswith("x"):
-        if parts[2] == "xgain" and parts[3] in GAIN_LOGIC:
-            return None
-        return node
-    return None
+    if len(parts) >= 4 and parts[1] == "xcore" and parts[2] == "xgain" and \
+            parts[3] in GAIN_LOGIC:
+        return None
+    return node
 
 
 def start_values(raw_path, vdd, aliases=None, drop=()):
     names, values = read_ascii_raw(raw_path)
     table = dict(zip(names, values))
     t_end = table.get("time")
-    if t_end is None or t_end < POWERUP_MIN_S:
+    if t_end is None or t_end < 0.999 * POWERUP_MIN_S:
         raise BenchError(f"power-up stopped at {t_end} s, before {POWERUP_MIN_S} s")
-    fs = table.get("v(xdut.xcore.fs)")
-    if fs is None or fs > 0.1 * vdd:
-        raise BenchError(f"fast-settle has not ended at the power-up's end (FS = {fs} V)")
+    for net in ("fs", "xgain.fsd", "xgain.s"):
+        level = table.get(f"v(xdut.xcore.{net})")
+        if level is None or level > 0.1 * vdd:
+            raise BenchError(f"fast-settle has not ended at the power-up's end "
+                             f"({net.split('.')[-1].upper()} = {level} V)")
     start = {}
     for name, value in zip(names, values):
         node = block_node(name)

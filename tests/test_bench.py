@@ -29,21 +29,26 @@ def write_raw(path, names, points):
 
 NAMES = ["v(vdd)", "v(xdut.xcore.fs)", "v(xdut.xcore.xstk.gp1a)", "v(xdut.xcore.xstk.xcp1a.1)",
          "v(xdut.xcore.xstk.xut.d)", "v(xdut.cm1)", "v(xdut.go)", "v(xdut.xcore.xgain.xn)",
-         "v(xdut.xcore.itop)", "i(vdd)"]
+         "v(xdut.xcore.itop)", "i(vdd)", "v(xdut.xcore.xgain.fsd)", "v(xdut.xcore.xgain.s)",
+         "v(xdut.xcore.xbias.x)", "v(xdut.xcore.xgain.xcdf.1)", "v(xdut.xcore.xstk.a_1_2#)"]
 
 
-def good_points(fs_end=0.0, t_end=20e-3):
-    return [[0.0, 0.0, 0.0, 0, 0, 0, 0, 0, 0, 0, 0],
-            [t_end, 3.3, fs_end, 2.35, 2.36, 0.1, 1.49, 1.78, 1.8, 3.0, -2e-5]]
+def good_points(fs_end=0.0, t_end=22e-3, fsd_end=0.0):
+    return [[0.0] * (len(NAMES) + 1),
+            [t_end, 3.3, fs_end, 2.35, 2.36, 0.1, 1.49, 1.78, 1.8, 3.0, -2e-5, fsd_end, 0.0,
+             3.3, 0.0, 1.0]]
 
 
-def test_block_nodes_are_kept_and_device_nodes_dropped():
+def test_nodes_of_the_ip_are_kept_and_range_logic_dropped():
     assert bench.block_node("v(xdut.xcore.xstk.gp1a)") == "xdut.xcore.xstk.gp1a"
     assert bench.block_node("v(xdut.cm1)") == "xdut.cm1"
     assert bench.block_node("v(xdut.xcore.itop)") == "xdut.xcore.itop"
-    # a kit device's internal node and a flattened cell's inner net
-    assert bench.block_node("v(xdut.xcore.xstk.xcp1a.1)") is None
-    assert bench.block_node("v(xdut.xcore.xstk.xut.d)") is None
+    # a kit device's internal node and a flattened cell's inner net, of this run's netlist
+    assert bench.block_node("v(xdut.xcore.xstk.xcp1a.1)") == "xdut.xcore.xstk.xcp1a.1"
+    assert bench.block_node("v(xdut.xcore.xstk.xut.d)") == "xdut.xcore.xstk.xut.d"
+    # a delay cell's capacitor on the range logic, and an unnamed net
+    assert bench.block_node("v(xdut.xcore.xgain.xcdr.1)") is None
+    assert bench.block_node("v(xdut.xcore.xstk.a_1_2#)") is None
     assert bench.block_node("v(xdut.go)") == "xdut.go"
     assert bench.block_node("v(xdut.xcore.xgain.xn)") == "xdut.xcore.xgain.xn"
     # range logic, whose level follows RANGE
@@ -59,20 +64,22 @@ def test_start_values_from_a_finished_power_up(tmp_path):
     lines = bench.start_values(str(raw), 3.3, {"a1": "xdut.cm1"})
     assert ".nodeset v(xdut.xcore.xstk.gp1a)=2.35" in lines
     assert ".nodeset v(a1)=1.49" in lines
-    assert not any("xcp1a" in ln or "xut" in ln for ln in lines)
-    assert len(lines) == 7
+    assert ".nodeset v(xdut.xcore.xstk.xcp1a.1)=2.36" in lines
+    assert not any("fsd" in ln or "xgain.s)" in ln or "xcdf" in ln or "#" in ln for ln in lines)
+    assert len(lines) == 10
 
 
 def test_power_up_that_stopped_early_fails(tmp_path):
     raw = tmp_path / "powerup.raw"
-    write_raw(raw, NAMES, good_points(t_end=12.0e-3))
+    write_raw(raw, NAMES, good_points(t_end=16.0e-3))
     with pytest.raises(bench.BenchError, match="stopped"):
         bench.start_values(str(raw), 3.3)
 
 
-def test_power_up_with_fast_settle_still_on_fails(tmp_path):
+@pytest.mark.parametrize("late", [{"fs_end": 3.3}, {"fsd_end": 3.3}])
+def test_power_up_with_fast_settle_still_on_fails(tmp_path, late):
     raw = tmp_path / "powerup.raw"
-    write_raw(raw, NAMES, good_points(fs_end=3.3))
+    write_raw(raw, NAMES, good_points(**late))
     with pytest.raises(bench.BenchError, match="fast-settle"):
         bench.start_values(str(raw), 3.3)
 
@@ -200,15 +207,15 @@ def test_power_up_other_failures_are_not_retried(tmp_path, monkeypatch):
 
 
 def test_start_values_drop_the_trigger_nodes_asked_for(tmp_path):
-    names = NAMES + ["v(xdut.xcore.xbias.sa)", "v(xdut.xcore.xbias.x)"]
-    points = [row + [0.93, 3.29] for row in good_points()]
+    names = NAMES + ["v(xdut.xcore.xbias.sa)"]
+    points = [row + [0.93] for row in good_points()]
     raw = tmp_path / "powerup.raw"
     write_raw(raw, names, points)
     every = bench.start_values(str(raw), 3.3)
     fewer = bench.start_values(str(raw), 3.3, drop=("sa",))
     assert ".nodeset v(xdut.xcore.xbias.sa)=0.93" in every
     assert not any("xbias.sa" in ln for ln in fewer)
-    assert ".nodeset v(xdut.xcore.xbias.x)=3.29" in fewer
+    assert ".nodeset v(xdut.xcore.xbias.x)=3.3" in fewer
     none = bench.start_values(str(raw), 3.3, drop=("*",))
     assert not any("xbias" in ln for ln in none) and any("xstk" in ln for ln in none)
 
