@@ -21,11 +21,12 @@ STARTUP_GUIDES = ("10u", "2u")
 UNAIDED = ("startup", "ramp")
 TRAN_LINE = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)" + FIRST_STEP + r"\s+uic\s*$", re.MULTILINE)
 
-# the gain stage's range logic, the switched capacitor's far plate and the delay cells'
-# capacitors: their levels follow RANGE, and the power-up runs in high range while some
-# analyses are in low range
-GAIN_LOGIC = {"ra", "rb", "rd", "rdn", "rdb", "drs", "dra", "drb", "p", "s", "sb", "na",
-              "nb", "g", "fsd", "fdn", "fdb", "dfs", "dfa", "dfb", "xcdr", "xcdf"}
+# the gain stage's range logic and its delay cell: their levels follow RANGE, and the
+# power-up runs in high range while some analyses are in low range. The reset logic that
+# follows (P, the NOR, S and SB, the fast-settle delay) is at the same level in both ranges
+# once fast-settle has ended, and keeps its start values: without them, Newton at fast_hot
+# started S and SB both at 0 V, both reset switches half on, and went to NaN.
+GAIN_LOGIC = {"ra", "rb", "rd", "rdn", "rdb", "drs", "dra", "drb", "xcdr"}
 
 # A run whose operating point falls back to a transient one is repeated once without the
 # bias block's start values, every other start value the same.
@@ -177,12 +178,13 @@ def block_node(name):
     """The node of a v(...) name if it is a node of the IP in this run's netlist, else None.
 
     Every node under xdut is kept, those inside the kit's devices too (a MIM's node behind
-    its series resistor, a resistor's thermal node): the power-up ran on this run's own
+    its series resistor, a resistor's thermal node) and the extraction's unnamed nets (the
+    midpoint of a resistor drawn in two strips): the power-up ran on this run's own
     netlist, so each of them exists, and a node left out starts Newton at 0 V beside a
     terminal at its level (one fast_hot operating point then went to NaN). The gain stage's
     range logic is dropped, as are bench nets and branch currents.
     """
-    if not (name.startswith("v(xdut.") and name.endswith(")")) or "#" in name:
+    if not (name.startswith("v(xdut.") and name.endswith(")")):
         return None
     node = name[2:-1]
     parts = node.split(".")

@@ -46,9 +46,12 @@ def test_nodes_of_the_ip_are_kept_and_range_logic_dropped():
     # a kit device's internal node and a flattened cell's inner net, of this run's netlist
     assert bench.block_node("v(xdut.xcore.xstk.xcp1a.1)") == "xdut.xcore.xstk.xcp1a.1"
     assert bench.block_node("v(xdut.xcore.xstk.xut.d)") == "xdut.xcore.xstk.xut.d"
-    # a delay cell's capacitor on the range logic, and an unnamed net
+    # the range logic's delay capacitor is dropped; an unnamed net of the extraction and
+    # the reset logic, at one level in both ranges, are kept
     assert bench.block_node("v(xdut.xcore.xgain.xcdr.1)") is None
-    assert bench.block_node("v(xdut.xcore.xstk.a_1_2#)") is None
+    assert bench.block_node("v(xdut.xcore.xstk.a_1_2#)") == "xdut.xcore.xstk.a_1_2#"
+    assert bench.block_node("v(xdut.xcore.xgain.s)") == "xdut.xcore.xgain.s"
+    assert bench.block_node("v(xdut.xcore.xgain.xcdf.1)") == "xdut.xcore.xgain.xcdf.1"
     assert bench.block_node("v(xdut.go)") == "xdut.go"
     assert bench.block_node("v(xdut.xcore.xgain.xn)") == "xdut.xcore.xgain.xn"
     # range logic, whose level follows RANGE
@@ -65,8 +68,9 @@ def test_start_values_from_a_finished_power_up(tmp_path):
     assert ".nodeset v(xdut.xcore.xstk.gp1a)=2.35" in lines
     assert ".nodeset v(a1)=1.49" in lines
     assert ".nodeset v(xdut.xcore.xstk.xcp1a.1)=2.36" in lines
-    assert not any("fsd" in ln or "xgain.s)" in ln or "xcdf" in ln or "#" in ln for ln in lines)
-    assert len(lines) == 10
+    assert ".nodeset v(xdut.xcore.xgain.s)=0" in lines
+    assert ".nodeset v(xdut.xcore.xstk.a_1_2#)=1" in lines
+    assert len(lines) == 14
 
 
 def test_power_up_that_stopped_early_fails(tmp_path):
