@@ -4,10 +4,10 @@
 .subckt buffer VDD VSS GO OUT VB VBN VBNC VBP VBPC
 
 * high-pass
-* Chp is 20 pF (a 115.5 um square); with Rhp, RC = 1.6 ms puts the lower band edge at
-* ~100 Hz in both ranges. Its bottom plate (MINUS) is on GO, so the plate's parasitic
-* loads the gain stage, not the follower's gate.
-XChp  HPG GO cap_cmim w=115.5u l=115.5u
+* Chp is 20 pF (15 units of 29.8 um, 20.05 pF); with Rhp, RC = 1.6 ms puts the lower band
+* edge at ~100 Hz in both ranges. Its bottom plate (MINUS) is on GO, so the plate's
+* parasitic loads the gain stage, not the follower's gate.
+XChp  HPG GO cap_cmim w=29.8u l=29.8u m=15
 XCbp  GO VSS cparasitic c=200f
 
 * Rhp is 24.9 mm of rhigh, ~74 Mohm at its 0.46 um effective width. The length was set
@@ -35,4 +35,14 @@ XMf   VSS HPG OUT OUT sg13_hv_pmos w=20u l=2u ng=2
 XMba  OD  VBP  VDD VDD sg13_hv_pmos w=2u l=10u m=10
 XMbb  OUT VBPC OD  VDD sg13_hv_pmos w=2u l=2u  m=10
 XCwo  OUT VSS cparasitic c=50f
+
+* n-well junctions to the substrate
+* The MOS model leaves them out. Each planned well holds its devices and a 0.5 um n+ tap,
+* 1 um apart, with the kit's 0.62 um enclosure of thick-oxide p+ (NW.c1). Each is the
+* kit's ddnwpsub, written as the kit's isolbox with its inner p-well joined to the n-well,
+* because signoff's schematic reader takes isolbox and rejects ddnwpsub.
+* follower, 2 fingers of 10 um
+XDW1  OUT OUT VSS isolbox w=12.74u l=6.3u
+* bias sources, ten cascode strips
+XDW2  VDD VDD VSS isolbox w=31.74u l=14.3u
 .ends buffer

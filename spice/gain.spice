@@ -50,15 +50,20 @@ XCSP  VREF XP cap_cmim w=5.72u l=5.72u m=9
 * ---------------------------------------------------------------------------------------
 * pseudo-resistors, DC level only
 * ---------------------------------------------------------------------------------------
-* Two off PMOS (gate = source = well) with drains joined, across each Cf: 11 Tohm at 70 C
-* (tt) and >= 5.3 Tohm at 70 C at every corner, so the corner on C0 stays below 0.6 Hz.
-* The off channel limits the current to 19 fA at 0.8 V across (70 C), so GO's swing does
-* not leak through (pseudo_r_gain.sp).
+* Two off PMOS (gate = source) with drains joined, across each Cf: 11 Tohm at 70 C (tt)
+* and >= 5.3 Tohm at 70 C at every corner, so the corner on C0 stays below 0.6 Hz. The
+* off channel limits the current to 19 fA at 0.8 V across (70 C), so GO's swing does not
+* leak through (pseudo_r_gain.sp).
 * l = 30 um, because 10 um fell to 1.8 Tohm at ff, 70 C.
+* No n-well on XN, XP, RMN or RMP: a well's junction to the substrate (~0.75 pA at 70 C)
+* would swamp the element's femtoamperes. Every well but XRN1's sits at VREF, which XN and
+* XP follow within millivolts, so each p+ diffusion on those nodes is at zero bias and
+* returns its current to VREF. XRN1's well stays at FB, since FB swings +-0.8 V around
+* VREF and would forward-bias its diffusion into a VREF well.
 XRN1  RMN FB   FB   FB   sg13_hv_pmos w=0.3u l=30u
-XRN2  RMN XN   XN   XN   sg13_hv_pmos w=0.3u l=30u
+XRN2  RMN XN   XN   VREF sg13_hv_pmos w=0.3u l=30u
 XRP1  RMP VREF VREF VREF sg13_hv_pmos w=0.3u l=30u
-XRP2  RMP XP   XP   XP   sg13_hv_pmos w=0.3u l=30u
+XRP2  RMP XP   XP   VREF sg13_hv_pmos w=0.3u l=30u
 
 * ---------------------------------------------------------------------------------------
 * OTA, 2.47 uA static at tt (tail 2.0, output 0.5; gain_ac.sp)
@@ -89,7 +94,7 @@ XMO2  GO VBPC NO  VDD sg13_hv_pmos w=2u l=2u  m=5
 * p2. Rz is an NMOS in triode with its gate at VDD, because an rhigh here drew the kit's
 * r3_cmc vmax warnings and the fast_cold release transient stopped on NaN node voltages.
 XMZ   D2 VDD CZ VSS sg13_hv_nmos w=0.5u l=16u
-XCC   CZ GO cap_cmim w=33.6u l=33.6u
+XCC   CZ GO cap_cmim w=23.75u l=23.75u m=2
 
 * ---------------------------------------------------------------------------------------
 * reset and range switches (small transmission gates for low leakage and injection)
@@ -99,12 +104,16 @@ XCC   CZ GO cap_cmim w=33.6u l=33.6u
 * release the offset stays stored on the input capacitors, so GO starts within a few mV
 * of VREF. The follower, loaded by Cin3 through the switch, is stable (gain_loop.sp runs
 * this mode too).
-* S1n: XN to FB, S1p: XP to VREF. A matched pair at equal voltages, so their leakage and
-* release injection match.
-XS1NN XN S  FB   VSS sg13_hv_nmos w=0.5u l=0.5u
-XS1NP XN SB FB   VDD sg13_hv_pmos w=0.5u l=0.5u
-XS1PN XP S  VREF VSS sg13_hv_nmos w=0.5u l=0.5u
-XS1PP XP SB VREF VDD sg13_hv_pmos w=0.5u l=0.5u
+* XN and XP each see a single PMOS with its well at VREF, matched so that their leakage
+* and release injection match. Any switch with its body at VSS or VDD would leak femto-
+* amperes onto XP and run it away (22 fA from a VDD well at 70 C). XN's switch reaches FB
+* through T, which is tied to VREF out of reset, so no junction on XN sees GO's swing.
+XS1N  XN SB T    VREF sg13_hv_pmos w=0.5u l=0.5u
+XS1P  XP SB VREF VREF sg13_hv_pmos w=0.5u l=0.5u
+XS2N  T  S  FB   VSS  sg13_hv_nmos w=0.5u l=0.5u
+XS2P  T  SB FB   VDD  sg13_hv_pmos w=0.5u l=0.5u
+XS3N  T  SB VREF VSS  sg13_hv_nmos w=0.5u l=0.5u
+XS3P  T  S  VREF VDD  sg13_hv_pmos w=0.5u l=0.5u
 
 * range: G to FB in low range, G to VREF in high range (G never floats)
 XSLN  G RB FB   VSS sg13_hv_nmos w=1u l=0.5u
@@ -130,7 +139,7 @@ XDRP1 DRA VBP VDD VDD sg13_hv_pmos w=0.3u l=50u
 XDRP2 DRS RA  DRA VDD sg13_hv_pmos w=0.5u l=0.5u
 XDRN2 DRS RA  DRB VSS sg13_hv_nmos w=0.5u l=0.5u
 XDRN1 DRB VBN VSS VSS sg13_hv_nmos w=0.3u l=50u
-XCDR  VSS DRS cap_cmim w=40u l=40u
+XCDR  VSS DRS cap_cmim w=28.27u l=28.27u m=2
 
 * slow node into a long-channel inverter (limits crowbar current), then two restoring
 * inverters: RDN = not RA delayed, RD = RA delayed
@@ -153,7 +162,7 @@ XDFP1 DFA VBP VDD VDD sg13_hv_pmos w=0.3u l=50u
 XDFP2 DFS FS  DFA VDD sg13_hv_pmos w=0.5u l=0.5u
 XDFN2 DFS FS  DFB VSS sg13_hv_nmos w=0.5u l=0.5u
 XDFN1 DFB VBN VSS VSS sg13_hv_nmos w=0.3u l=50u
-XCDF  VSS DFS cap_cmim w=40u l=40u
+XCDF  VSS DFS cap_cmim w=28.27u l=28.27u m=2
 XDF3N FDB DFS VSS VSS sg13_hv_nmos w=0.3u l=10u
 XDF3P FDB DFS VDD VDD sg13_hv_pmos w=0.6u l=10u
 XDF4N FDN FDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -191,4 +200,25 @@ XCW8  VREF VSS cparasitic c=30f
 * held by femtoamperes, such a node stalls the whole chain's transient at the reset release.
 XCW9  RMN VSS cparasitic c=5f
 XCW10 RMP VSS cparasitic c=5f
+XCW11 T   VSS cparasitic c=5f
+
+* ---------------------------------------------------------------------------------------
+* n-well junctions to the substrate
+* ---------------------------------------------------------------------------------------
+* The MOS model leaves them out. Each planned well holds its devices and a 0.5 um n+ tap
+* side by side, 1 um apart, with the kit's 0.62 um enclosure of thick-oxide p+ (NW.c1).
+* Each junction is the kit's ddnwpsub, written as the kit's isolbox with its inner p-well
+* joined to the n-well, which leaves exactly ddnwpsub: signoff's schematic reader takes
+* isolbox as a kit device and rejects ddnwpsub. Keep w and l above 2.1 um, where the
+* isolbox's inner areas turn negative and Newton stalls.
+* XRN2, XRP1, XRP2 (three 30.7 um strips), XS1N and XS1P
+XDW1  VREF VREF VSS isolbox w=8.64u  l=31.92u
+* XRN1
+XDW2  FB   FB   VSS isolbox w=3.04u  l=31.92u
+* input pair, 2 x 40 fingers of 10 um
+XDW3  TAIL TAIL VSS isolbox w=23.74u l=76.74u
+* tail and output sources (25 cascode strips), logic in two rows
+XDW4  VDD  VDD  VSS isolbox w=76.98u l=14.3u
+XDW5  VDD  VDD  VSS isolbox w=43.94u l=11.92u
+XDW6  VDD  VDD  VSS isolbox w=4.34u  l=51.92u
 .ends gain
