@@ -11,7 +11,7 @@ Vtop   itop 0 {vdd-0.45}
 
 * inputs at the summer's output level through its diode loads (~80 kohm); RANGE through
 * 10 kohm, high for rng = 1 and low for rng = 0 (the row runs both). Each range is a run of
-* its own: after a change of RANGE in one run, Newton failed on the range logic.
+* its own: after a change of RANGE within one run, the next operating point failed.
 Vsp    sp 0 0.7
 Vsn    sn 0 0.7
 Rsp    sp sump 80k

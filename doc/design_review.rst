@@ -10,8 +10,9 @@ eng_afe design review: findings
 1. Reviews and terms
 ====================
 
-The plan was reviewed in a first round (findings F1-F8) and a second round (R1-R4), and
-the landed circuit and the drawn input stage in a later review (R5-R13). Each finding is
+The plan was reviewed in a first round (findings F1-F8) and a second round (R1-R4), the
+landed circuit and the drawn input stage in a later review (R5-R13), and the landed design,
+a clean-clone CI run and cases run outside the project in a third round (R14-R20). Each finding is
 listed with the case that fails, its severity, the fix or the reason for none, and the
 test or run that would fail if it came back.
 
@@ -195,3 +196,74 @@ The findings, their fixes and their cover are listed in the following table.
      - `make example`: benches/example_user.sp instantiates the IP as Xafe1 and must meet
        the gain row (80.64 dB at tt, datasheet section 7).
      - closed
+   * - R14
+     - The gain stage's inputs XN and XP carried a pseudo-resistor's n-well, whose junction
+       to the substrate (not in the kit's MOS model, ~0.75 pA at 70 C) outweighs the
+       pseudo-resistor's femtoamperes: aid-free, XP settled near 0.03 V at 70 C.
+     - high
+     - No n-well on a held node: the gain stage's pseudo-resistor wells and the reset
+       switches' wells at VREF (XRN1's at FB), the summer's at VSB; every n-well's
+       junction written into its block as the kit's isolbox (signoff refuses ddnwpsub
+       itself, see signoff/pending). doc/blocks.md, section 10, lists every held node.
+     - Rows held_gain (both ranges) and held_summer at five corners, block decks
+       benches/held_gain.sp and held_summer.sp. The planted fault
+       tests/faults/gain_held_well.patch (XRP2's well on XP with its junction) must fail
+       held_gain.
+     - closed for the gain stage and the summer; the stack's gates have no row and the
+       drawn stack's netlist no well junction (signoff/pending, until R19's redraw)
+   * - R15
+     - Fast-settle was a timer from power-on: after a 100 ms supply ramp it ended at
+       1.75 V and left the stack mis-biased (~23 dB of gain lost at tt), and a dip never
+       re-armed it.
+     - high
+     - A VSS-referred detector (an rhigh divider against the VREF string's tap, with
+       hysteresis) starts the timer above 2.32-2.86 V and resets it below 2.18-2.68 V.
+     - Rows ramp_gain, dip_gain, ramp_cm and dip_cm at five corners (benches/ramp.sp: a
+       100 ms ramp from zero charge, then a 1 ms dip to 2.0 V). The startup row keeps its
+       1 ms ramp.
+     - closed
+   * - R16
+     - OUT followed VDD: VREF and VB were taps of a VDD divider, and supply rejection was
+       61-67 dB in the low range.
+     - high
+     - VREF and VB referred to VSS (a unit current into rppd strings).
+     - Rows psrr_high and psrr_low (benches/ac.sp: differential gain over supply-to-OUT
+       gain, the worst from 100 Hz to 4 kHz) at five corners.
+     - closed
+   * - R17
+     - The sign-off depended on the order of the extracted elements: the power-up
+       converged or not at the fast-settle release with Magic's order.
+     - high
+     - The extraction in one canonical order and naming (layout/pex.py). FS and FSB, and
+       the gain stage's reset lines SB and S, each through 3 Mohm of rhigh into 2.25 pF
+       (13-30 us edges). Start values for every node of the run's own netlist but the
+       range logic.
+     - tests/test_pex.py; two clean-clone CI runs with equal extracted netlists (md5);
+       `make shuffle` (not in CI): power-ups on three seeded random orders of the
+       extracted stack at fast_cold and slow_cold, each with a run on start set 1
+       (results in doc/design-notes.md, section 15).
+     - closed
+   * - R18
+     - The MIMs of summer, gain, buffer and bias were written larger than the generator
+       draws (30 um), so LVS would fail once they are drawn.
+     - medium
+     - Every MIM written as units of at most 30 um with m = N, each the area of the plate
+       it replaces; loop_gain and the band edges rerun in CI.
+     - LVS of each block when it is drawn (later); until then the rows that move
+       (pm_gain_high, pm_gain_low, flo_high, flo_low, fhi_high, fhi_low).
+     - fixed in the netlists; its test comes with the drawn blocks (later)
+   * - R19
+     - The layout script carries a small router, and one input-device centroid is off by
+       4% of the row pitch.
+     - low
+     - Fixed routes and equal finger counts per row when the stack is redrawn.
+     - The script's length and the finger table in the design notes.
+     - open: later, with the redrawn stack
+   * - R20
+     - A user's testbench reaches the operating point only through the power-up and aids
+       that name internal nets by instance path.
+     - medium
+     - Start values inside each block as .nodeset lines; a plain deck under any instance
+       name.
+     - A plain deck that meets the gain rows at every corner.
+     - open: later, with the plain deck

@@ -170,19 +170,26 @@ XDF4P FDN FDB VDD VDD sg13_hv_pmos w=1u   l=0.5u
 XDF5N FSD FDN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XDF5P FSD FDN VDD VDD sg13_hv_pmos w=1u   l=0.5u
 
-* SB = nor(FS, FSD, P), S = not SB
-XNP1  NA FS  VDD VDD sg13_hv_pmos w=2u   l=0.5u
-XNP2  NB FSD NA  VDD sg13_hv_pmos w=2u   l=0.5u
-XNP3  SB P   NB  VDD sg13_hv_pmos w=2u   l=0.5u
-XNN1  SB FS  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XNN2  SB FSD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XNN3  SB P   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* SBD = nor(FS, FSD, P), SD = not SBD
+XNP1  NA  FS  VDD VDD sg13_hv_pmos w=2u   l=0.5u
+XNP2  NB  FSD NA  VDD sg13_hv_pmos w=2u   l=0.5u
+XNP3  SBD P   NB  VDD sg13_hv_pmos w=2u   l=0.5u
+XNN1  SBD FS  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XNN2  SBD FSD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XNN3  SBD P   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* the inverter is long (l = 10 um), which limits its crowbar current
+XSIN  SD  SBD VSS VSS sg13_hv_nmos w=0.5u l=10u
+XSIP  SD  SBD VDD VDD sg13_hv_pmos w=1u   l=10u
 
-* S's inverter is long (l = 10 um, ~1 us edges into the four reset switches), because
-* sharp release edges stalled the whole circuit's transient at some corners, as bias's
-* fast-settle drivers did.
-XSIN  S SB VSS VSS sg13_hv_nmos w=0.5u l=10u
-XSIP  S SB VDD VDD sg13_hv_pmos w=1u   l=10u
+* SB and S reach the reset switches through 3 Mohm of rhigh into 2.25 pF (tau ~7 us,
+* 13-30 us edges, as bias's FS and FSB): with the logic's own edges on the switches' gates,
+* the whole circuit's power-up stopped at the release ("timestep too small" at SB, 17.13 ms
+* at fast_cold) on two of three shuffled orders of the extracted stack. The slow edges
+* also lower the charge injected into XN and XP.
+XRSB  SBD SB  VSS rhigh w=0.5u l=930u
+XCSB  SB  VSS cap_cmim w=30u l=25u m=2
+XRS   SD  S   VSS rhigh w=0.5u l=930u
+XCS   S   VSS cap_cmim w=30u l=25u m=2
 
 * ---------------------------------------------------------------------------------------
 * estimated wire loads

@@ -17,9 +17,10 @@ Ebpc VBPC VSS VALUE={V(VBP,VSS)-0.25}
 * ITOP: an ideal 18 uA into the stack's top node
 Itop VDD ITOP 18u
 
-* references
-Eref VREF VSS VALUE={0.5*V(VDD,VSS)}
-Evb  VB   VSS VALUE={0.3*V(VDD,VSS)}
+* references, referred to VSS as the bias block makes them (its tt levels; 1.30-1.60 V and
+* 0.85-1.05 V over the corners)
+Eref VREF VSS VALUE={1.45}
+Evb  VB   VSS VALUE={0.95}
 
 * fast-settle off (FS low, FSB high)
 Efs  FS  VSS VALUE={0}

@@ -14,8 +14,8 @@ one block a file; `spice/eng_afe.spice` wires them. The input stage (`stack`) is
 
 ```
             +------------------------- bias (spice/bias.spice) ---------------------------+
-  IBIAS --->| cascode mirrors VBN VBNC VBP VBPC, ITOP 18 uA, VREF (VDD/2), VB (0.3 VDD), |
-  (1 uA)    | fast-settle FS/FSB for ~15 ms after power-up                              |
+  IBIAS --->| cascode mirrors VBN VBNC VBP VBPC, ITOP 18 uA, VREF 1.45 V, VB 0.95 V       |
+  (1 uA)    | fast-settle FS/FSB ~15.5 ms after VDD > 2.3-2.9 V, re-armed by a dip        |
             +----+-------------------+------------------+------------------+--------------+
                  | ITOP, FS          | FS               | VREF, FS         | VB
                  v                   v                  v                  v
@@ -41,7 +41,7 @@ project's row out_inverting).
 |---|---|---|
 | VDD, VSS | supply | regulated 3.0 to 3.6 V |
 | INP, INN | input | electrode, AC-coupled on chip; OUT = -A (INP - INN) in band |
-| OUT | output | single-ended, DC near 0.3 VDD + 0.65 V, drives 5 pF |
+| OUT | output | single-ended, at rest near VB + 0.65 V (~1.6 V at tt), drives 5 pF |
 | RANGE | input | static CMOS level: VDD = high range (80 dB), VSS = low range (60 dB) |
 | IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply |
 
@@ -156,6 +156,7 @@ Other targets, none of them in CI:
 | `make records` | seconds of nerve bursts with stimulation artefacts on the model, both ranges (doc/records.csv, doc/record.png) |
 | `make artefact` | stimulation artefacts on transistors against the model over 50 ms (doc/artefact.csv) |
 | `make example` | the IP under another instance name in a user's own testbench (datasheet section 7) |
+| `make shuffle` | power-ups on three seeded random orders of the extracted stack at fast_cold and slow_cold, each with the isupply deck on start set 1 (design review R17) |
 | `make plots RUN="..."` | the datasheet's curves and its characteristics table from a finished signoff run |
 
 CI (`.ci/run`) installs what it uses into build/venv and calls `make test`.
@@ -168,8 +169,11 @@ are held only by pseudo-resistors (1e11-1e16 ohm), and the bias and common-mode 
 have more than one solution. Every whole-circuit bench is therefore a command
 (`engafe/bench.py`) that, for each corner and mismatch sample, first powers the circuit
 up from zero charge on the run's own models and netlist (`benches/powerup.sp`, with the
-bench aids closed, stopped when fast-settle has ended) and takes the block-level node
-voltages at its end as Newton's first guess. The aids (`benches/include/dcaid.spice`)
+bench aids closed, to 22 ms, past fast-settle's end and the gain stage's delayed release)
+and takes the voltage of every node of the IP at its end as Newton's first guess, the
+nodes inside the kit's devices and the extraction's unnamed nets included, the gain
+stage's range logic left out (its level follows RANGE). A run whose operating point falls
+back to a transient one is repeated once without the bias block's values. The aids (`benches/include/dcaid.spice`)
 put an element across each pseudo-resistor: a 1e15 H inductor in small-signal benches, a
 1 ohm switch opened 1 ns after the operating point in transient ones. They are bench
 elements, never in a block. The start-up bench uses neither aid nor start values: it

@@ -38,9 +38,9 @@ The other outputs of `bias` are listed in the following table.
 | pin | function |
 |---|---|
 | ITOP | 18 uA (+-3%) out of `bias` into the stack's top node, for that node from 1.0 V up to VDD - 0.30 V |
-| VREF | ~VDD/2, the gain stage's reference (a gate, a pseudo-resistor and the far plates of its capacitors) |
-| VB | ~0.3 VDD, the buffer's high-pass bias node (one rhigh end), from a ladder of its own, because a ladder shared with VREF closed a positive loop around the gain stage through the buffer's high-pass |
-| FS, FSB | fast-settle. FS = VDD and FSB = VSS for 10 to 20 ms after VDD first rises above ~2.5 V, then FS = VSS and FSB = VDD, rail to rail with edges under 10 us |
+| VREF | ~1.45 V at tt (1.30-1.60 V over the corners), referred to VSS: a unit current from the mirrors into an rppd string, so that it does not follow VDD (design review R16). The gain stage's reference (a gate, pseudo-resistor wells and the far plates of its capacitors), filtered by 10 pF |
+| VB | ~0.95 V at tt (0.85-1.05 V), referred to VSS in the same way: the buffer's high-pass bias node (one rhigh end), from a string of its own, because one shared with VREF closed a positive loop around the gain stage through the buffer's high-pass |
+| FS, FSB | fast-settle. A VSS-referred detector (an rhigh divider of VDD against the VREF string's tap, with hysteresis) releases a timer when VDD rises above 2.32-2.86 V; FS = VDD and FSB = VSS until ~15.5 ms after that (15.3-15.8 ms over the corners), then FS = VSS and FSB = VDD. VDD falling below 2.18-2.68 V resets the timer and re-arms fast-settle (design review R15). Each line is driven through 3 Mohm of rhigh into 2.26 pF, so its edges take 13-30 us (design review R17) |
 
 ## 3. Current budget
 
@@ -55,8 +55,8 @@ gives each block's share in uA.
 | summer | <= 2.5 |
 | gain | <= 2.5 (tail 2.0, output 0.5) |
 | buffer | <= 1.0 |
-| bias (mirrors, VREF/VB ladder, fast-settle) | <= 1.0 |
-| total | <= 27.2 |
+| bias (mirrors, VREF and VB strings, detector, timer) | <= 1.1 (1.10 at tt) |
+| total | <= 27.3 |
 
 ## 4. stack (`spice/stack.spice`)
 
@@ -132,3 +132,34 @@ IBIAS takes 1 uA from the bench, sourced from VDD into the pin, into an NMOS cas
 stage (`.lib corners.lib tt`, or another corner's section), with `biasstub.spice`
 standing in for `bias`. They are design aids and feed the model, and they are not
 signoff's benches. A deck is run with `cd benches/blocks && ngspice -b DECK.sp`.
+
+## 10. Held nodes
+
+A held node is one that only pseudo-resistors or off devices hold at DC. The kit's MOS
+model has no well-to-substrate junction, so every n-well is written into its block as the
+kit's diode (isolbox with its inner p-well joined to the n-well, which leaves the n-well
+to substrate junction; signoff's schematic reader rejects ddnwpsub itself, see
+signoff/pending), sized from the planned well. No n-well sits on a held node: each held
+node's p+ diffusions sit in a well at the node's own level, where they are at zero bias.
+The following table lists every held node, what holds it and what leaks into it.
+
+| block | node | held by | leaks into it | aid-free level |
+|---|---|---|---|---|
+| gain | XN | two 0.3u/30u PMOS in series (RMN between) to FB, wells at VREF and FB | p+ diffusions of XRN2 and XS1N at zero bias (wells at VREF), the OTA's gate | row held_gain |
+| gain | XP | two 0.3u/30u PMOS in series (RMP between) to VREF, wells at VREF | p+ diffusions of XRP2 and XS1P at zero bias (wells at VREF), the OTA's gate | row held_gain |
+| gain | RMN, RMP | the same two off PMOS | p+ diffusions in wells at FB and VREF | not judged: its level sets only the hold's resistance |
+| summer | G1P ... G3N | one 10u/1u diode-connected PMOS each to VSB, well at VSB | p+ drain at zero bias (well at VSB), the fast-settle NMOS's n+ drain to the substrate (reverse biased ~0.7 V), the input pair's gate | row held_summer |
+| stack | GP1a ... GN3b | one 1u/4u PMOS each (stack_pr) to its level node, well at the level | p+ drain at ~zero bias, the fast-settle switch (PMOS with its well at the level, or NMOS whose n+ drain is reverse biased to the substrate), the input device's gate | not a row: see below |
+
+The rows judge the gain stage, whose inputs were the worst case (design review R14), and
+the summer. Each is a block deck (benches/held_gain.sp, held_summer.sp) with the bias block
+and the next stage as load. The stack's gates have no row, because at block level its
+CMFB loops need the power-up for an operating point, and a first deck that reached it
+through a transient from zero had not finished in 30 minutes. The drawn stack's netlist
+holds no well junction, because Magic extracts no n-well diode and a diode written into
+the schematic alone would fail LVS. Every stack well sits on a node that carries at least
+0.1 uA (a pair's source, a level node, VDD), where a junction of picoamperes is below
+1e-5 of the current. Both are listed in signoff/pending until the stack is redrawn.
+
+The buffer's follower gate (HPG) is held by Rhp, 74 Mohm of rhigh to VB, and is not a held
+node in this sense. The bias block's timer node X is charged by design.

@@ -19,9 +19,11 @@ amplifiers for implantable medical applications", doctoral thesis, Universidad N
 del Sur, 2016, chapter III). Each of the twelve input gates is AC-coupled through a separate
 cap_cmim capacitor and held at a replica level through a pseudo-resistor. A summing stage
 adds the three pair outputs by a current ratio, a capacitive-feedback gain stage sets the
-range, and a high-pass into a source follower drives 5 pF. A power-on fast-settle in the
-bias block ties the coupled gates to their levels for about 15 ms, so the inputs do not wait
-on their pseudo-resistors after power-up.
+range, and a high-pass into a source follower drives 5 pF. The references VREF and VB are
+referred to VSS, so OUT does not follow the supply. A supply detector in the bias block
+starts fast-settle when VDD rises above 2.3-2.9 V and starts it again after a dip below
+2.2-2.7 V; fast-settle ties the coupled gates to their levels for about 15 ms, so the
+inputs do not wait on their pseudo-resistors after power-up or a dip.
 
 Each block is a SPICE subcircuit of the kit's devices (`spice/`). The input stage is
 drawn (`layout/stack.tcl`) and is simulated from its extracted layout. The summer, gain,
@@ -34,8 +36,8 @@ The signal runs from left to right, and the bias block feeds the other four bloc
 
 ```
             +------------------------- bias (spice/bias.spice) ---------------------------+
-  IBIAS --->| cascode mirrors VBN VBNC VBP VBPC, ITOP 18 uA, VREF (VDD/2), VB (0.3 VDD), |
-  (1 uA)    | fast-settle FS/FSB for ~15 ms after power-up                              |
+  IBIAS --->| cascode mirrors VBN VBNC VBP VBPC, ITOP 18 uA, VREF 1.45 V, VB 0.95 V       |
+  (1 uA)    | fast-settle FS/FSB ~15.5 ms after VDD > 2.3-2.9 V, re-armed by a dip        |
             +----+-------------------+------------------+------------------+--------------+
                  | ITOP, FS          | FS               | VREF, FS         | VB
                  v                   v                  v                  v
@@ -57,7 +59,7 @@ The subcircuit `eng_afe` (spice/eng_afe.spice) has the pins below, in this order
 | VDD | supply | 3.0 to 3.6 V, regulated |
 | VSS | supply | ground |
 | INP, INN | input | electrode inputs, AC-coupled on chip, driven through 200 ohm each in the specification's testbench |
-| OUT | output | single-ended, at rest near 0.3 VDD + 0.65 V, drives 5 pF |
+| OUT | output | single-ended, at rest near VB + 0.65 V (~1.6 V at tt), drives 5 pF |
 | RANGE | input | static CMOS level: VDD selects the high range (80 dB), VSS the low range (60 dB) |
 | IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply current |
 
@@ -229,7 +231,7 @@ point.
    with `.nodeset` in place of `.ic` are included in the testbench. The power-up must run
    at the corner, supply and temperature of the testbench it serves.
 
-The power-up runs to 20 ms, past the end of fast-settle (15 to 16 ms) and the gain
+The power-up runs to 20 ms, past the end of fast-settle (16.1 to 16.6 ms) and the gain
 stage's delayed release about 1 ms later, so that its last state is the aided circuit's
 DC state. Start values taken at the end of fast-settle (16.1 ms), while the gain stage's
 delay cells were still running, gave no operating point at tt. The aids alone (steps 1

@@ -418,3 +418,123 @@ as Xafe1 with the kit's models included directly.
   artefact` ran a tone bench only to get a header and a netlist. Both now take the card,
   header and netlist of one model run (build/signoff/eng_afe.sim.model/spec/model/tt),
   which make rebuilds only when its sources change.
+
+## 15. Held nodes, supply detector, supply rejection and a repeatable sign-off
+
+Design review R14-R18 (third round). Figures name their run; "CI run of X" is `.ci/run`
+in a fresh clone of commit X with an empty HOME.
+
+### Repeatable extraction and release (R17)
+
+- **Every run at fast_cold stopped at the fast-settle release** in a clean-clone CI run
+  of 63e32dc ("timestep too small" at gp1a, ~16.08 ms), while another extraction of the
+  same layout passed. Magic names and orders the parasitic capacitors differently on
+  every extraction. layout/pex.py now writes one canonical netlist: MIM groups and
+  devices sorted and renamed (XD0 ...), wiring capacitors with their two nets in a fixed
+  order, sorted and renamed (C0 ...); an unknown element or a capacitance it cannot read
+  stops it (tests/test_pex.py). Two extractions of one layout gave byte-identical files.
+- **The release converged or not with the element order.** Before any circuit change,
+  `make shuffle`-style runs (the stack's elements shuffled and renamed per seed, a
+  power-up and the isupply deck on start set 1) gave at fast_cold, seeds 1-26: one
+  power-up that needed the 2 us retry (seed 23, 16.075 ms, gp1a, the CI failure's
+  signature) and four operating points that needed start set 2 (seeds 2, 9, 16, 17); at
+  slow_cold, seeds 7-26, one retry (seed 21, 16.142 ms). The old FS fell in ~0.2 us and
+  FSB rose in ~0.7 us. The bias block now drives each line through 3 Mohm of rhigh into
+  2.26 pF (13-30 us edges), which also lowers the switches' charge injection.
+- **Start values lacked nodes that Newton then started at 0 V.** With the new bias block,
+  every whole-circuit bench at fast_hot (ac, noise, settle, tone) found no operating point
+  from its power-up ("singular matrix" at the stack's CMFB nodes z1, z2 and then NaN) and
+  no fallback set helped; the failed CI run of 14b3f77 spent ~19 minutes there. Three
+  gaps were found, one at a time, on the fast_hot ac deck's first `op` (an `op` alone,
+  ~1.7 minutes per failure): device-internal nodes (a MIM's node behind its series
+  resistor, a resistor's thermal node) were dropped, the extraction's unnamed nets
+  (a_X_Y#, the midpoint of a resistor drawn in two strips) were dropped, and so were all
+  of the gain stage's logic nodes. A temperature sweep from 27 C reached the fast_hot
+  solution within 0.13 mV of the power-up's end values, so the start values were right
+  and the gaps were the fault. The reset logic (S, SB, P, the NOR and the fast-settle
+  delay) sits at one level in both ranges once fast-settle has ended; without start
+  values S and SB both began at 0 V, both reset switches half on. engafe/bench.py now
+  keeps every node of the IP in the run's own netlist except the range logic and its
+  delay capacitor (RA, RB, RD, RDN, RDB, DRS, DRA, DRB), and the power-up runs to 22 ms,
+  past every release. ac, noise, settle and tone at fast_hot then converged on set 1, and
+  cmrr at slow_cold (20 samples, sample 16 among them, which had failed in that CI run)
+  on set 1.
+- **The gain stage's reset release stalled on shuffled orders.** With the power-up now
+  running past it, `make shuffle` on the merged circuit (commit c154c1f) stopped seeds 1
+  and 2 at fast_cold, first run and 2 us retry alike, at 17.13-17.14 ms ("timestep too
+  small", at node SB or at a summer well's diode), while the canonical order passed. FS
+  had fallen at 16.33 ms; the stall came as the delayed FS (FSD) released the NOR, whose
+  0.5 um devices drove SB, the reset switches' gate, in nanoseconds, and S followed
+  through its inverter. SB and S now reach the switches through 3 Mohm of rhigh into
+  2.25 pF, as FS and FSB do in bias. Both seeds' power-ups then finished on their first
+  run (the same shuffled netlists, patched by hand).
+
+### Supply detector (R15) and supply rejection (R16)
+
+- **After a 100 ms supply ramp the gain was ~23 dB low** (benches/ramp.sp on the old bias
+  block: ramp_gain ~56.8 dB, pair common-mode errors 1126-1305 mV at tt), and that run
+  took 47 minutes, oscillating while VDD passed 1.2-1.4 V under the old timer. The timer
+  ran from power-on and a dip never re-armed it. The new bias block starts its timer
+  when a VSS-referred detector sees VDD above 2.32-2.86 V, and resets it when VDD falls
+  below 2.18-2.68 V (the detector's hysteresis). On the new bias block with the other
+  blocks unchanged, ramp at tt gave 80.16 dB after the ramp and 80.17 dB after the dip,
+  common-mode errors <= 1.02 mV, fast-settle re-armed by the dip, in 2.7 minutes.
+- **The detector's upper threshold spans 2.32-2.86 V over the corners** (bias block
+  decks), below the planned ~2.8 V at its low end. The lowest supply the specification
+  allows (3.0 V) is above every upper threshold.
+- **OUT followed VDD** (PSRR 76.6-79.7 dB in the high range and 61.4-66.6 dB in the low
+  range, worst at 100 Hz, ac bench on the old bias block), because VREF and VB were taps
+  of a VDD divider. Both are now referred to VSS (a unit current into rppd strings);
+  with the new bias block alone, psrr_high was 82.54 dB and psrr_low 82.66 dB at tt.
+
+### Held nodes (R14)
+
+- **The gain stage's inputs carried n-wells.** XRN2 and XRP2 (pseudo-resistors) had
+  their wells on XN and XP, and the switches that tie XN and XP in reset had bodies at
+  VSS and VDD. Every well is now at VREF (XRN1's at FB, since FB swings around VREF and
+  would forward-bias its diffusion into a VREF well), the reset switch on each input is a
+  single PMOS with its well at VREF, and XN's reaches FB through a node T tied to VREF
+  out of reset. The summer's pseudo-resistor wells moved from the gates to VSB. Each
+  well's junction to the substrate is written into its block as the kit's isolbox with
+  its p-well joined to its n-well, which leaves the n-well's junction (signoff's
+  schematic reader refuses ddnwpsub itself, signoff/pending).
+- **The held-node benches needed four tries to give a DC level.** (1) An operating point
+  with the nodes free (gmin 1e-19) failed in the gain stage from every start tried, with
+  gmin and source stepping, and with the loop broken at FB too. (2) A continuation that
+  weakened an aid from 1e-6 to 1e-20 S stopped near 3e-14 S at tt; with ngspice's pivot
+  tolerance lowered it went on with gmin stepping at every step, and was stopped there. (3) A DC sweep of a source on each held node, the level where its current
+  crosses zero, converged at tt but failed after its first point at some corners. (4)
+  ngspice's transient operating point gave a live bias block, but its end state is not a
+  DC one: at slow_cold the pseudo-resistors' midpoints RMN and RMP were still at 0.11 V,
+  and the source on XN carried 1.5 pA. The benches now drive each
+  held node at its level (dv = 0), take the source's current I0 from the operating point
+  and the node's own conductance g from a 1 uHz AC step, and print |I0/g|.
+- **The bias block has a DC equilibrium with no current** (VREF ~0 V, VBN ~1.45 V, VBNC
+  ~0.55 V), which ngspice's operating point found from zero at slow_cold for the bias
+  block alone, and in the held-node decks at tt and slow_cold. A transient from that
+  state reaches the live one within 1 ms (bias block alone, slow_cold), so it is not a
+  state the chip can keep. A start-up device ten times wider (XMSU 10u/1u) did not remove
+  it from the DC solution. The held-node decks give Newton a first guess for every bias
+  node and void the run if VREF is below 1 V.
+- **The gain-stage deck failed at slow_cold in low range** until GO (open-loop there, on
+  the OTA's offset) had a first guess at VSS.
+- **The old well on XP is caught.** The planted fault tests/faults/gain_held_well.patch
+  (XRP2's well on XP with its junction) gives held_gain 494-497 mV at tt and 10.3 V at
+  slow_hot (linearised), against <= 6.4 mV without it (signoff sim, work tree of this
+  change).
+- **The gain stage's block decks lost their reset-mode operating point.** With the
+  rebuilt reset switches, benches/blocks/gain_settle.sp stopped converging at tt (its
+  transient stopped at 53 us), so gain_ac.sp and gain_loop.sp, which start from its
+  values, did not run. With the reset lines' RC (R17 above) and the bias stand-in's VREF
+  and VB at the bias block's VSS-referred levels (1.45 V and 0.95 V) every block deck
+  runs at tt again (`make blocks`): the gain stage's own gains 284.1 and 28.97, its phase
+  margins in operation 91.3 and 100.8 deg.
+
+### MIM units (R18)
+
+- The MIMs of summer (Cc 15 x 29.8 um, Cvsb 2 x 28.27 um), gain (Cc 2 x 23.75 um, the
+  delay cells' 2 x 28.27 um) and buffer (Chp 15 x 29.8 um) are written as the generator
+  will draw them, each the area of the plate it replaces. The summer's Cc now has its top
+  plate (the kit's 55 mohm) on the stack's output and its bottom plate on the gate, as the
+  stack's and the gain stage's inputs have it, and its bottom-plate parasitic moved to the
+  gate.
