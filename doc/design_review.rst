@@ -236,7 +236,7 @@ The findings, their fixes and their cover are listed in the following table.
      - high
      - The extraction in one canonical order and naming (layout/pex.py). FS and FSB, and
        the gain stage's reset lines SB and S, each through 3 Mohm of rhigh into 2.25 pF
-       (13-30 us edges). Start values for every node of the run's own netlist but the
+       (13-30 us edges), and the gain stage's release logic on 10 um channels. Start values for every node of the run's own netlist but the
        range logic.
      - tests/test_pex.py; two clean-clone CI runs with equal extracted netlists (md5);
        `make shuffle` (not in CI): power-ups on three seeded random orders of the

@@ -157,7 +157,10 @@ XXT1P P RA RD  VDD sg13_hv_pmos w=1u   l=0.5u
 XXT2N P RA RDN VSS sg13_hv_nmos w=0.5u l=0.5u
 XXT2P P RB RDN VDD sg13_hv_pmos w=1u   l=0.5u
 
-* delay of FS (~1 ms), same cell
+* delay of FS (~1 ms), the same cell; its restoring inverters are long (l = 10 um, edges
+* of microseconds), as are the NOR's devices below: with 0.5 um devices the power-up
+* stopped at this release on one of three shuffled orders of the extracted stack
+* (slow_cold), after SB and S already had their RC
 XDFP1 DFA VBP VDD VDD sg13_hv_pmos w=0.3u l=50u
 XDFP2 DFS FS  DFA VDD sg13_hv_pmos w=0.5u l=0.5u
 XDFN2 DFS FS  DFB VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -165,18 +168,18 @@ XDFN1 DFB VBN VSS VSS sg13_hv_nmos w=0.3u l=50u
 XCDF  VSS DFS cap_cmim w=28.27u l=28.27u m=2
 XDF3N FDB DFS VSS VSS sg13_hv_nmos w=0.3u l=10u
 XDF3P FDB DFS VDD VDD sg13_hv_pmos w=0.6u l=10u
-XDF4N FDN FDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XDF4P FDN FDB VDD VDD sg13_hv_pmos w=1u   l=0.5u
-XDF5N FSD FDN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XDF5P FSD FDN VDD VDD sg13_hv_pmos w=1u   l=0.5u
+XDF4N FDN FDB VSS VSS sg13_hv_nmos w=0.5u l=10u
+XDF4P FDN FDB VDD VDD sg13_hv_pmos w=1u   l=10u
+XDF5N FSD FDN VSS VSS sg13_hv_nmos w=0.5u l=10u
+XDF5P FSD FDN VDD VDD sg13_hv_pmos w=1u   l=10u
 
 * SBD = nor(FS, FSD, P), SD = not SBD
-XNP1  NA  FS  VDD VDD sg13_hv_pmos w=2u   l=0.5u
-XNP2  NB  FSD NA  VDD sg13_hv_pmos w=2u   l=0.5u
-XNP3  SBD P   NB  VDD sg13_hv_pmos w=2u   l=0.5u
-XNN1  SBD FS  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XNN2  SBD FSD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XNN3  SBD P   VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XNP1  NA  FS  VDD VDD sg13_hv_pmos w=2u   l=10u
+XNP2  NB  FSD NA  VDD sg13_hv_pmos w=2u   l=10u
+XNP3  SBD P   NB  VDD sg13_hv_pmos w=2u   l=10u
+XNN1  SBD FS  VSS VSS sg13_hv_nmos w=0.5u l=10u
+XNN2  SBD FSD VSS VSS sg13_hv_nmos w=0.5u l=10u
+XNN3  SBD P   VSS VSS sg13_hv_nmos w=0.5u l=10u
 * the inverter is long (l = 10 um), which limits its crowbar current
 XSIN  SD  SBD VSS VSS sg13_hv_nmos w=0.5u l=10u
 XSIP  SD  SBD VDD VDD sg13_hv_pmos w=1u   l=10u

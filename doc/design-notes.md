@@ -467,7 +467,12 @@ in a fresh clone of commit X with an empty HOME.
   0.5 um devices drove SB, the reset switches' gate, in nanoseconds, and S followed
   through its inverter. SB and S now reach the switches through 3 Mohm of rhigh into
   2.25 pF, as FS and FSB do in bias. Both seeds' power-ups then finished on their first
-  run (the same shuffled netlists, patched by hand).
+  run (the same shuffled netlists, patched by hand). A full `make shuffle` on that circuit
+  (commit f66f35e) then passed at fast_cold (seeds 1-3) and at slow_cold seeds 1 and 2,
+  all on start set 1, but slow_cold seed 3 needed the 2 us retry (17.52 ms, the same
+  release). The delayed FS's two restoring inverters and the NOR now have 10 um
+  channels, so that their edges take microseconds; seed 3's power-up then finished on its
+  first run (patched by hand as above).
 
 ### Supply detector (R15) and supply rejection (R16)
 
