@@ -67,6 +67,12 @@ Vg3n   dg3n xsum.g3n 0
 .nodeset v(xbias.ttail)={vdd} v(xbias.tma)=0.22 v(xbias.sense)={0.444*vdd} v(xbias.trip)={0.555*vdd}
 .nodeset v(xbias.dtop)={vdd} v(xbias.dma)={vdd-0.75} v(xbias.dtail)=0.76 v(xbias.dsw)=0.015
 
+* Newton's first guess for the summer: VSB, SUMP, SUMN and T1 near their tt levels
+* (benches/blocks/summer_ac.sp), T2 and T3 a little lower. Without them the bias block
+* still landed on its zero-current state at fast_cold.
+.nodeset v(xsum.vsb)=0.70 v(sump)=0.62 v(sumn)=0.62 v(xsum.t1)=1.25 v(xsum.t2)=1.2
+.nodeset v(xsum.t3)=1.15
+
 .control
 set num_threads=1
 op

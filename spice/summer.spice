@@ -7,23 +7,23 @@
 * ---------------------------------------------------------------------------------------
 * coupling capacitors
 * ---------------------------------------------------------------------------------------
-* Cc is 20 pF (15 units of 29.8 um, 20.05 pF), ten times the input pair's ~1.5 pF gate
-* load, so the divider is ~0.93. The top plate (PLUS, with the kit's 55 mohm) faces the
-* stack's output, which drives it; the bottom plate is the gate.
-XCc1p  OUT1P G1P cap_cmim w=29.8u l=29.8u m=15
-XCc1n  OUT1N G1N cap_cmim w=29.8u l=29.8u m=15
-XCc2p  OUT2P G2P cap_cmim w=29.8u l=29.8u m=15
-XCc2n  OUT2N G2N cap_cmim w=29.8u l=29.8u m=15
-XCc3p  OUT3P G3P cap_cmim w=29.8u l=29.8u m=15
-XCc3n  OUT3N G3N cap_cmim w=29.8u l=29.8u m=15
+* Cc is 20 pF (a 115.5 um square), ten times the input pair's ~1.5 pF gate load, so the
+* divider is ~0.93. The bottom plate (MINUS) faces the stack's output, which drives its
+* parasitic; the top plate is the gate.
+XCc1p  G1P OUT1P cap_cmim w=115.5u l=115.5u
+XCc1n  G1N OUT1N cap_cmim w=115.5u l=115.5u
+XCc2p  G2P OUT2P cap_cmim w=115.5u l=115.5u
+XCc2n  G2N OUT2N cap_cmim w=115.5u l=115.5u
+XCc3p  G3P OUT3P cap_cmim w=115.5u l=115.5u
+XCc3n  G3N OUT3N cap_cmim w=115.5u l=115.5u
 
 * bottom-plate parasitic of each 13,300 um2 MIM (estimate, ~15 aF/um2)
-XCb1p  G1P VSS cparasitic c=200f
-XCb1n  G1N VSS cparasitic c=200f
-XCb2p  G2P VSS cparasitic c=200f
-XCb2n  G2N VSS cparasitic c=200f
-XCb3p  G3P VSS cparasitic c=200f
-XCb3n  G3N VSS cparasitic c=200f
+XCb1p  OUT1P VSS cparasitic c=200f
+XCb1n  OUT1N VSS cparasitic c=200f
+XCb2p  OUT2P VSS cparasitic c=200f
+XCb2n  OUT2N VSS cparasitic c=200f
+XCb3p  OUT3P VSS cparasitic c=200f
+XCb3n  OUT3N VSS cparasitic c=200f
 
 * estimated wire loads
 XCw1p  G1P VSS cparasitic c=30f
@@ -42,30 +42,26 @@ XCw3n  G3N VSS cparasitic c=30f
 XMbs1  VSBD VBP  VDD  VDD sg13_hv_pmos w=2u l=10u
 XMbs2  VSB  VBPC VSBD VDD sg13_hv_pmos w=2u l=2u
 XMbd   VSB  VSS  VSS  VSB sg13_hv_pmos w=4u l=4u
-XCvsb  VSB VSS cap_cmim w=28.27u l=28.27u m=2
+XCvsb  VSB VSS cap_cmim w=40u l=40u
 XCwvsb VSB VSS cparasitic c=100f
 
 * ---------------------------------------------------------------------------------------
 * pseudo-resistors, each gate to VSB
 * ---------------------------------------------------------------------------------------
-* One diode-connected 10u/1u PMOS per gate (gate and drain at the gate, source and well
-* at VSB): ~3e12 ohm at 0 C, ~3e11 at 27 C and ~1e10 at 70 C near zero bias
+* One diode-connected 10u/1u PMOS per gate (gate, drain and well at the gate, source at
+* VSB): ~3e12 ohm at 0 C, ~3e11 at 27 C and ~1e10 at 70 C near zero bias
 * (pseudo_r_summer.sp). The coupling corner on 20 pF is then ~0.7 Hz at 70 C, far below
 * the 100 Hz band edge, and its noise (~10 nV/rtHz at a gate at 1 kHz) is small beside
 * the stage's 52 nV. Fast-settle sets the level at power-up.
-* The well sits at VSB, not at the gate, because a well's junction to the substrate
-* (~0.75 pA for 50 um2 at 70 C) would offset a gate held by femtoamperes at 0 C. The gate's
-* p+ diffusion in that well only forward-biases 0.5 V above VSB, far beyond the stack's
-* output swing.
-* Keep them this low: 1u/10u devices (~2e14 ohm at 0 C) or two devices back to back (a
-* floating middle node) leave the gates so loosely held that ngspice's operating point
-* fails at the cold corners.
-XPr1p  G1P G1P VSB VSB sg13_hv_pmos w=10u l=1u
-XPr1n  G1N G1N VSB VSB sg13_hv_pmos w=10u l=1u
-XPr2p  G2P G2P VSB VSB sg13_hv_pmos w=10u l=1u
-XPr2n  G2N G2N VSB VSB sg13_hv_pmos w=10u l=1u
-XPr3p  G3P G3P VSB VSB sg13_hv_pmos w=10u l=1u
-XPr3n  G3N G3N VSB VSB sg13_hv_pmos w=10u l=1u
+* Keep them this low: 1u/10u devices (~2e14 ohm at 0 C), a well at VSB or two devices back
+* to back (a floating middle node) leave the gates so loosely held that ngspice's
+* operating point fails at the cold corners.
+XPr1p  G1P G1P VSB G1P sg13_hv_pmos w=10u l=1u
+XPr1n  G1N G1N VSB G1N sg13_hv_pmos w=10u l=1u
+XPr2p  G2P G2P VSB G2P sg13_hv_pmos w=10u l=1u
+XPr2n  G2N G2N VSB G2N sg13_hv_pmos w=10u l=1u
+XPr3p  G3P G3P VSB G3P sg13_hv_pmos w=10u l=1u
+XPr3n  G3N G3N VSB G3N sg13_hv_pmos w=10u l=1u
 
 * ---------------------------------------------------------------------------------------
 * fast-settle switches, each gate to VSB
@@ -132,27 +128,4 @@ XMbn   SUMN VBN VSS VSS sg13_hv_nmos w=10.4u l=30u
 * estimated wire loads
 XCwsp  SUMP VSS cparasitic c=50f
 XCwsn  SUMN VSS cparasitic c=50f
-
-* ---------------------------------------------------------------------------------------
-* n-well junctions to the substrate
-* ---------------------------------------------------------------------------------------
-* The MOS model leaves them out. Each planned well holds its devices and a 0.5 um n+ tap
-* side by side, 1 um apart, with the kit's 0.62 um enclosure of thick-oxide p+ (NW.c1).
-* Each junction is the kit's ddnwpsub, written as the kit's isolbox with its inner p-well
-* joined to the n-well, which leaves exactly ddnwpsub: signoff's schematic reader takes
-* isolbox as a kit device and rejects ddnwpsub.
-* input pairs, 2 x 10 fingers of 20 um each
-XDW1   T1   T1   VSS isolbox w=43.74u l=45.34u
-XDW2   T2   T2   VSS isolbox w=43.74u l=45.34u
-XDW3   T3   T3   VSS isolbox w=43.74u l=45.34u
-* diode loads, 4 fingers of 50 um
-XDW4   SUMP SUMP VSS isolbox w=52.74u l=43.06u
-XDW5   SUMN SUMN VSS isolbox w=52.74u l=43.06u
-* VSB: XMbd and the six pseudo-resistors
-XDW6   VSB  VSB  VSS isolbox w=72.74u l=5.92u
-* tail sources (three wells of six cascode strips) and the VSB source
-XDW7   VDD  VDD  VSS isolbox w=19.74u l=14.3u
-XDW8   VDD  VDD  VSS isolbox w=19.74u l=14.3u
-XDW9   VDD  VDD  VSS isolbox w=19.74u l=14.3u
-XDW10  VDD  VDD  VSS isolbox w=4.74u  l=14.3u
 .ends summer

@@ -85,3 +85,18 @@ def test_worst_of_a_window_row_is_the_nearer_edge(entries):
 
 def test_worst_beyond_a_limit_beats_one_inside():
     assert plots.pick_worst([("tt", 9.5), ("fast_hot", 10.4)], high=10.0) == ("fast_hot", 10.4)
+
+
+# ---- the source column -----------------------------------------------------------------
+
+def test_block_deck_rows_name_their_blocks_and_model_rows_the_model():
+    specs = {"held_gain": {"figure": "held_gain.worst_mv", "max": 100},
+             "gain_high": {"figure": "ac.gain_high_db", "min": 77, "max": 83},
+             "model_noise": {"figure": "model.noise_err_pct", "max": 15}}
+    values = [("held_gain", "tt", 1.4, "mV"), ("gain_high", "tt", 80.1, "dB"),
+              ("model_noise", "tt", 0.5, "%")]
+    lines = plots.table_lines(values, specs, "a run")
+    assert any(ln.startswith("| held_gain ") and ln.endswith(f"| {plots.BLOCK_DECKS['held_gain']} |")
+               for ln in lines)
+    assert any(ln.startswith("| gain_high ") and ln.endswith(f"| {plots.TRANSISTORS} |") for ln in lines)
+    assert any(ln.startswith("| model_noise ") and ln.endswith(f"| {plots.MODEL} |") for ln in lines)

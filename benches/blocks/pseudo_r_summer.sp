@@ -4,11 +4,11 @@
 * ---------------------------------------------------------------------------------------
 .lib corners.lib tt
 
-* one diode-connected 10u/1u, gate and drain at the coupled gate (a), source and well at
+* one diode-connected 10u/1u, gate, drain and well at the coupled gate (a), source at
 * the bias VSB (b), 10 mV across it
 Vb b 0 0.8
 Va a 0 0.81
-X1 a a b b sg13_hv_pmos w=10u l=1u
+X1 a a b a sg13_hv_pmos w=10u l=1u
 
 * R and the coupling corner on the summer's 20 pF at each temperature
 .control

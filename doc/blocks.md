@@ -139,8 +139,13 @@ A held node is one that only pseudo-resistors or off devices hold at DC. The kit
 model has no well-to-substrate junction, so every n-well is written into its block as the
 kit's diode (isolbox with its inner p-well joined to the n-well, which leaves the n-well
 to substrate junction; signoff's schematic reader rejects ddnwpsub itself, see
-signoff/pending), sized from the planned well. No n-well sits on a held node: each held
-node's p+ diffusions sit in a well at the node's own level, where they are at zero bias.
+signoff/pending), sized from the planned well, in the gain stage and the buffer. No
+n-well sits on a held node of the gain stage: each of its held nodes' p+ diffusions sits
+in a well at the node's own level, where it is at zero bias. The summer's pseudo-resistors
+still carry their wells on the coupled gates: moving them to VSB, with every summer well's
+junction written in, made the whole circuit's transient stop where the supply returns
+after a dip at three of five corners (doc/design-notes.md, section 15), and that change
+was taken back (signoff/pending).
 The following table lists every held node, what holds it and what leaks into it.
 
 | block | node | held by | leaks into it | aid-free level |
@@ -148,7 +153,7 @@ The following table lists every held node, what holds it and what leaks into it.
 | gain | XN | two 0.3u/30u PMOS in series (RMN between) to FB, wells at VREF and FB | p+ diffusions of XRN2 and XS1N at zero bias (wells at VREF), the OTA's gate | row held_gain |
 | gain | XP | two 0.3u/30u PMOS in series (RMP between) to VREF, wells at VREF | p+ diffusions of XRP2 and XS1P at zero bias (wells at VREF), the OTA's gate | row held_gain |
 | gain | RMN, RMP | the same two off PMOS | p+ diffusions in wells at FB and VREF | not judged: its level sets only the hold's resistance |
-| summer | G1P ... G3N | one 10u/1u diode-connected PMOS each to VSB, well at VSB | p+ drain at zero bias (well at VSB), the fast-settle NMOS's n+ drain to the substrate (reverse biased ~0.7 V), the input pair's gate | row held_summer |
+| summer | G1P ... G3N | one 10u/1u diode-connected PMOS each to VSB, with its n-well on the gate (its junction to the substrate not yet written in) | that well's junction, the fast-settle NMOS's n+ drain to the substrate (reverse biased ~0.7 V), the input pair's gate | row held_summer, without the well's junction (signoff/pending) |
 | stack | GP1a ... GN3b | one 1u/4u PMOS each (stack_pr) to its level node, well at the level | p+ drain at ~zero bias, the fast-settle switch (PMOS with its well at the level, or NMOS whose n+ drain is reverse biased to the substrate), the input device's gate | not a row: see below |
 
 The rows judge the gain stage, whose inputs were the worst case (design review R14), and

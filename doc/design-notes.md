@@ -473,6 +473,11 @@ in a fresh clone of commit X with an empty HOME.
   release). The delayed FS's two restoring inverters and the NOR now have 10 um
   channels, so that their edges take microseconds; seed 3's power-up then finished on its
   first run (patched by hand as above).
+- **`make shuffle` on commit 154ac4f**, the circuit of the last CI runs: every power-up
+  finished on its first run and every isupply deck converged on start set 1, at
+  fast_cold and slow_cold, seeds 1-3 (26.49 and 26.39 uA; SHUFFLE PASS). The canonical
+  order passed at both corners too. Six seeded orders are a sample, not a proof that no
+  order fails.
 
 ### Supply detector (R15) and supply rejection (R16)
 
