@@ -202,15 +202,17 @@ The findings, their fixes and their cover are listed in the following table.
        pseudo-resistor's femtoamperes: aid-free, XP settled near 0.03 V at 70 C.
      - high
      - No n-well on a held node: the gain stage's pseudo-resistor wells and the reset
-       switches' wells at VREF (XRN1's at FB), the summer's at VSB; every n-well's
-       junction written into its block as the kit's isolbox (signoff refuses ddnwpsub
-       itself, see signoff/pending). doc/blocks.md, section 10, lists every held node.
+       switches' wells at VREF (XRN1's at FB); every n-well's junction in the gain stage
+       and the buffer written in as the kit's isolbox (signoff refuses ddnwpsub itself,
+       see signoff/pending). The summer's fix (wells at VSB) stopped the supply dip's
+       return at three corners and was taken back. doc/blocks.md, section 10, lists
+       every held node.
      - Rows held_gain (both ranges) and held_summer at five corners, block decks
        benches/held_gain.sp and held_summer.sp. The planted fault
        tests/faults/gain_held_well.patch (XRP2's well on XP with its junction) must fail
        held_gain.
-     - closed for the gain stage and the summer; the stack's gates have no row and the
-       drawn stack's netlist no well junction (signoff/pending, until R19's redraw)
+     - closed for the gain stage; open for the summer (its wells still on the gates) and
+       the stack (no row, no well junction in the drawn netlist), both in signoff/pending
    * - R15
      - Fast-settle was a timer from power-on: after a 100 ms supply ramp it ended at
        1.75 V and left the stack mis-biased (~23 dB of gain lost at tt), and a dip never
@@ -247,11 +249,13 @@ The findings, their fixes and their cover are listed in the following table.
      - The MIMs of summer, gain, buffer and bias were written larger than the generator
        draws (30 um), so LVS would fail once they are drawn.
      - medium
-     - Every MIM written as units of at most 30 um with m = N, each the area of the plate
-       it replaces; loop_gain and the band edges rerun in CI.
+     - The gain stage's, the buffer's and the bias block's MIMs written as units of at most
+       30 um with m = N, each the area of the plate it replaces; loop_gain and the band
+       edges rerun in CI. The summer's went back with its R14 fix (signoff/pending).
      - LVS of each block when it is drawn (later); until then the rows that move
        (pm_gain_high, pm_gain_low, flo_high, flo_low, fhi_high, fhi_low).
-     - fixed in the netlists; its test comes with the drawn blocks (later)
+     - fixed in the netlists of gain, buffer and bias, open for the summer; the test comes
+       with the drawn blocks (later)
    * - R19
      - The layout script carries a small router, and one input-device centroid is off by
        4% of the row pitch.

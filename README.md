@@ -47,86 +47,89 @@ project's row out_inverting).
 
 ## 3. Results
 
-Every figure below is from one run: `.ci/run` in a fresh clone of commit 0ccc4ad with an
-empty HOME on 2026-12-24, 8 cores, 30.9 minutes in all (140 core-minutes, so about 70
-minutes on two cores, inside CI's 120). Both configurations passed their checks but the
-pending one: `signoff run signoff/stack.toml` gave SIGNOFF OPEN (DRC's MIM.gR alone,
-design review R8) and `signoff run signoff/eng_afe.toml` gave SIGNOFF PASS (28 of 28
-rows, both planted circuit faults caught). "Worst" is the worst of the five corners (tt,
-slow_cold, slow_hot, fast_cold, fast_hot), or of the 100 mismatch runs for cmrr. The
-source says what was simulated: transistor rows run the stack from its extracted layout
-and the other four blocks as schematics (signoff's table calls these "met on the
-schematic", since not every block is drawn), and model rows come from the model bench
-(doc/datasheet.md, section 9). The same table, made by
-doc/plots.py from that run, is section 4 of doc/datasheet.md.
+Every figure below is from one run: `.ci/run` in a fresh clone of commit 10290ed with an
+empty HOME on 2026-12-24, 8 cores, 39.5 minutes in all (219 core-minutes of CPU
+time, so about 110 minutes on two cores, inside CI's 120, but above the 170 core-minutes budgeted, see signoff/pending). `signoff run
+signoff/stack.toml` gave SIGNOFF OPEN (DRC's MIM.gR alone, design review R8) and `signoff
+run signoff/eng_afe.toml` gave SIGNOFF PASS (36 of 36 rows, the three planted circuit faults caught). "Worst" is the worst of the five corners (tt,
+slow_cold, slow_hot, fast_cold, fast_hot), of both ranges for held_gain, or of the 100
+mismatch runs for cmrr. The source says what was simulated: transistor rows run the stack
+from its extracted layout and the other four blocks as schematics (signoff's table calls
+these "met on the schematic", since not every block is drawn), the held-node rows are
+block decks without the stack, and model rows come from the model bench
+(doc/datasheet.md, section 9). The same table, made by doc/plots.py from that run, is
+section 4 of doc/datasheet.md.
+
+its 100 mismatch runs.
 
 | row | limit | unit | tt | worst (corner) | source |
 |---|---|---|---|---|---|
-| noise_1k | <= 10 | nV/rtHz | 7.729 | 8.979 (fast_hot) | extracted stack, schematic other blocks |
-| noise_int | <= 0.9 | uVrms | 0.4575 | 0.5362 (fast_hot) | extracted stack, schematic other blocks |
-| gain_high | 77 to 83 | dB | 80.22 | 77.92 (fast_hot) | extracted stack, schematic other blocks |
-| gain_low | 57 to 63 | dB | 60.40 | 62.07 (slow_cold) | extracted stack, schematic other blocks |
-| flo_high | 20 to 200 | Hz | 84.17 | 58.26 (slow_cold) | extracted stack, schematic other blocks |
-| fhi_high | >= 4000 | Hz | 7013 | 5446 (slow_hot) | extracted stack, schematic other blocks |
-| flo_low | 20 to 200 | Hz | 86.88 | 59.94 (slow_cold) | extracted stack, schematic other blocks |
-| fhi_low | >= 4000 | Hz | 42232 | 33150 (slow_hot) | extracted stack, schematic other blocks |
-| cmrr | >= 60 | dB | - | 71.46 (fast_hot sample 10) | extracted stack, schematic other blocks |
-| settle_to_low | <= 10 | mV | 0.002760 | 0.003950 (slow_hot) | extracted stack, schematic other blocks |
-| settle_to_high | <= 10 | mV | 0.01671 | 0.03022 (fast_cold) | extracted stack, schematic other blocks |
-| isupply | <= 30 | uA | 26.21 | 26.21 (tt) | extracted stack, schematic other blocks |
-| function_tt | 77 to 83 | dB | 80.22 | 80.22 (tt) | extracted stack, schematic other blocks |
-| function | 77 to 83 | dB | 80.22 | 77.91 (fast_hot) | extracted stack, schematic other blocks |
-| pm_cmfb1 | >= 45 | deg | 58.81 | 48.67 (slow_cold) | extracted stack, schematic other blocks |
-| pm_cmfb2 | >= 45 | deg | 72.41 | 64.00 (fast_hot) | extracted stack, schematic other blocks |
+| noise_1k | <= 10 | nV/rtHz | 7.731 | 8.983 (fast_hot) | extracted stack, schematic other blocks |
+| noise_int | <= 0.9 | uVrms | 0.4576 | 0.5364 (fast_hot) | extracted stack, schematic other blocks |
+| gain_high | 77 to 83 | dB | 80.21 | 77.90 (fast_hot) | extracted stack, schematic other blocks |
+| gain_low | 57 to 63 | dB | 60.39 | 62.07 (slow_cold) | extracted stack, schematic other blocks |
+| flo_high | 20 to 200 | Hz | 82.42 | 58.16 (slow_cold) | extracted stack, schematic other blocks |
+| fhi_high | >= 4000 | Hz | 7014 | 5448 (slow_hot) | extracted stack, schematic other blocks |
+| flo_low | 20 to 200 | Hz | 85.31 | 59.87 (slow_cold) | extracted stack, schematic other blocks |
+| fhi_low | >= 4000 | Hz | 42205 | 33142 (slow_hot) | extracted stack, schematic other blocks |
+| cmrr | >= 60 | dB | - | 71.72 (fast_hot sample 6) | extracted stack, schematic other blocks |
+| settle_to_low | <= 10 | mV | 0.001930 | 0.004570 (slow_cold) | extracted stack, schematic other blocks |
+| settle_to_high | <= 10 | mV | 0.01928 | 0.03211 (fast_hot) | extracted stack, schematic other blocks |
+| isupply | <= 30 | uA | 26.42 | 26.42 (tt) | extracted stack, schematic other blocks |
+| function_tt | 77 to 83 | dB | 80.21 | 80.21 (tt) | extracted stack, schematic other blocks |
+| function | 77 to 83 | dB | 80.21 | 77.89 (fast_hot) | extracted stack, schematic other blocks |
+| pm_cmfb1 | >= 45 | deg | 58.82 | 48.67 (slow_cold) | extracted stack, schematic other blocks |
+| pm_cmfb2 | >= 45 | deg | 72.41 | 64.01 (fast_hot) | extracted stack, schematic other blocks |
 | pm_cmfb3 | >= 45 | deg | 63.14 | 59.15 (fast_hot) | extracted stack, schematic other blocks |
-| pm_gain_high | >= 45 | deg | 93.01 | 92.83 (fast_cold) | extracted stack, schematic other blocks |
-| pm_gain_low | >= 45 | deg | 108.6 | 104.5 (fast_cold) | extracted stack, schematic other blocks |
-| startup | <= 50 | mV | 1.028 | 2.770 (fast_hot) | extracted stack, schematic other blocks |
-| model_noise | <= 15 | % | 0.5429 | 2.106 (fast_hot) | model |
-| nef | <= 1.5 (stretch) | - | 1.373 | 1.373 (tt) | extracted stack, schematic other blocks |
-| noise_1k_stretch | <= 7 (stretch) | nV/rtHz | 7.729 | 7.729 (tt) | extracted stack, schematic other blocks |
-| startup_gain | 77 to 83 | dB | 80.17 | 77.92 (fast_hot) | extracted stack, schematic other blocks |
-| gain_cm_minus | 77 to 83 | dB | 80.19 | 77.88 (fast_hot) | extracted stack, schematic other blocks |
-| gain_cm_plus | 77 to 83 | dB | 80.25 | 77.94 (fast_hot) | extracted stack, schematic other blocks |
-| go_linear_to_low | <= 0.8 | V | 0.001397 | 0.001913 (fast_cold) | extracted stack, schematic other blocks |
-| go_linear_to_high | <= 0.8 | V | 0.008286 | 0.009532 (fast_cold) | extracted stack, schematic other blocks |
-| out_inverting | 90 to 270 | deg | 175.8 | 172.4 (slow_hot) | extracted stack, schematic other blocks |
+| pm_gain_high | >= 45 | deg | 93.00 | 92.83 (fast_cold) | extracted stack, schematic other blocks |
+| pm_gain_low | >= 45 | deg | 108.5 | 104.3 (fast_cold) | extracted stack, schematic other blocks |
+| startup | <= 50 | mV | 1.027 | 2.769 (fast_hot) | extracted stack, schematic other blocks |
+| model_noise | <= 15 | % | 0.5138 | 2.064 (fast_hot) | model |
+| nef | <= 1.5 (stretch) | - | 1.379 | 1.379 (tt) | extracted stack, schematic other blocks |
+| noise_1k_stretch | <= 7 (stretch) | nV/rtHz | 7.731 | 7.731 (tt) | extracted stack, schematic other blocks |
+| startup_gain | 77 to 83 | dB | 80.19 | 77.89 (fast_hot) | extracted stack, schematic other blocks |
+| gain_cm_minus | 77 to 83 | dB | 80.18 | 77.86 (fast_hot) | extracted stack, schematic other blocks |
+| gain_cm_plus | 77 to 83 | dB | 80.24 | 77.92 (fast_hot) | extracted stack, schematic other blocks |
+| go_linear_to_low | <= 0.8 | V | 0.0001493 | 0.0006616 (slow_hot) | extracted stack, schematic other blocks |
+| go_linear_to_high | <= 0.8 | V | 0.0002611 | 0.003905 (slow_hot) | extracted stack, schematic other blocks |
+| out_inverting | 90 to 270 | deg | 175.7 | 172.4 (slow_hot) | extracted stack, schematic other blocks |
 | model_gain_high | 77 to 83 | dB | 80.37 | 82.06 (slow_cold) | model |
+| ramp_gain | 77 to 83 | dB | 80.17 | 77.84 (fast_hot) | extracted stack, schematic other blocks |
+| dip_gain | 77 to 83 | dB | 80.19 | 77.88 (fast_hot) | extracted stack, schematic other blocks |
+| ramp_cm | <= 50 | mV | 1.002 | 2.604 (fast_hot) | extracted stack, schematic other blocks |
+| dip_cm | <= 50 | mV | 1.023 | 2.769 (fast_hot) | extracted stack, schematic other blocks |
+| psrr_high | >= 80 | dB | 82.54 | 81.32 (fast_hot) | extracted stack, schematic other blocks |
+| psrr_low | >= 80 | dB | 82.66 | 81.28 (fast_hot) | extracted stack, schematic other blocks |
+| held_gain | <= 100 | mV | - | 3.935 (slow_cold rng=0) | block deck: schematic bias, gain, buffer |
+| held_summer | <= 100 | mV | 0.2226 | 3.764 (slow_cold) | block deck: schematic bias, summer |
 
 | row (signoff/stack.toml) | limit | unit | tt | worst (corner) | source |
 |---|---|---|---|---|---|
 | stack_noise_1k | <= 10 | nV/rtHz | 7.120 | 7.980 (slow_hot) | extracted stack alone |
 
-The last CI run, `.ci/run` in a fresh clone of commit 3d05c94 with an empty HOME on
-2026-12-24, took 28.4 minutes on 8 cores (140 core-minutes, about 70 minutes on two
-cores). It was green with the same verdicts, and it repeated every figure above but the
-last digits of transient rows (settle_to_low 0.0026 mV at tt and 0.0033 mV worst,
-settle_to_high 0.0242 and 0.0278 mV, go_linear_to_high 0.0095 V worst).
+The rows that the project added with its third design review: held_gain and held_summer
+(aid-free levels of the held nodes, R14), ramp_gain, dip_gain, ramp_cm and dip_cm (a
+100 ms supply ramp from zero charge and a 1 ms dip to 2.0 V, R15), psrr_high and psrr_low
+(supply rejection from 100 Hz to 4 kHz, R16). The extracted netlist that every
+whole-circuit bench simulates is written in one canonical order: five extractions of the
+drawn stack, in five fresh clones (the CI runs of 798e6d0, c154c1f, 154ac4f twice and
+10290ed), gave the same file (md5 f0a5034da9a307c3ce59a110b0680f42).
 
 The drawn stack is 1762.7 x 1072 um, 1,890,700 um2 (signoff's stack.area_um2); the four
 undrawn blocks are estimated at 280,600 um2 before routing (doc/datasheet.md, section 6),
 about 2.17 mm2 in all. The IP holds about 1,503,900 um2 of MIM against the kit's
 recommended 174,800 um2 per chip (design review R8, listed in signoff/pending). LVS
-matches. The three planted faults (tests/faults/) are reported caught: the layout fault by
-LVS, the switched-capacitor fault by gain_low, and the summer's bleed width by the model's
-model_gain_high (73.9 dB at fast_hot).
+matches. The four planted faults (tests/faults/) are reported caught: the layout fault by
+LVS, the switched-capacitor fault by gain_low, the summer's bleed width by the model's
+model_gain_high, and the gain stage's pseudo-resistor well on XP by held_gain.
 
-The model's agreement at each corner is in doc/datasheet.md, section 9 (noise at 1 kHz
-within 0.54 to 2.11 %, gains within 0.3 dB). `make records` and `make artefact`, run on
-commit 52b7be1 and not part of CI, are in section 10: on the model every artefact
-recovered (6.3 ms in the high range and 10.3 ms in the low range after a 5 mV differential
-artefact, 3.4 ms after a 150 mV common-mode one) with a spike-band SNR of 16.0 and 15.7
-dB. On transistors the differential artefact agrees with the model (10.86 against
-10.32 ms) and the common-mode one does not (0.08 against 3.43 ms), which is listed in
-signoff/pending.
-
-The house-style commit (e58e187) changed no statement. The CI run of c4680d2 before it
-and the run of 0ccc4ad after it agree in 193 of the 219 figures that both made; the 26
-others come from transients and moved in their last digits (settle rows by under 2 uV,
-go_linear by at most 76 uV, startup, startup_gain, gain_cm_plus and out_inverting by
-1e-5 or less). Magic's extraction names and orders the stack's parasitic capacitors
-differently on every run (three extractions compared, the capacitance between every pair
-of nets the same), so transient rows move by this much between any two runs.
+The model's agreement at each corner is in doc/datasheet.md, section 9. `make records` and
+`make artefact`, run on commit 52b7be1 and not part of CI, are in section 10: on the
+model every artefact recovered (6.3 ms in the high range and 10.3 ms in the low range
+after a 5 mV differential artefact, 3.4 ms after a 150 mV common-mode one) with a
+spike-band SNR of 16.0 and 15.7 dB. On transistors the differential artefact agrees with
+the model (10.86 against 10.32 ms) and the common-mode one does not (0.08 against
+3.43 ms), which is listed in signoff/pending. Neither was rerun on the circuit of 10290ed.
 
 ## 4. Sign-off
 

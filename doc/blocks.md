@@ -143,9 +143,9 @@ signoff/pending), sized from the planned well, in the gain stage and the buffer.
 n-well sits on a held node of the gain stage: each of its held nodes' p+ diffusions sits
 in a well at the node's own level, where it is at zero bias. The summer's pseudo-resistors
 still carry their wells on the coupled gates: moving them to VSB, with every summer well's
-junction written in, made the whole circuit's transient stop where the supply returns
-after a dip at three of five corners (doc/design-notes.md, section 15), and that change
-was taken back (signoff/pending).
+junction written in, made the ramp bench's transient stop where the supply returns after
+a dip at fast_cold and fast_hot and run out of time at tt (doc/design-notes.md, section
+15), and that change was taken back (signoff/pending).
 The following table lists every held node, what holds it and what leaks into it.
 
 | block | node | held by | leaks into it | aid-free level |

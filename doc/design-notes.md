@@ -473,11 +473,11 @@ in a fresh clone of commit X with an empty HOME.
   release). The delayed FS's two restoring inverters and the NOR now have 10 um
   channels, so that their edges take microseconds; seed 3's power-up then finished on its
   first run (patched by hand as above).
-- **`make shuffle` on commit 154ac4f**, the circuit of the last CI runs: every power-up
-  finished on its first run and every isupply deck converged on start set 1, at
-  fast_cold and slow_cold, seeds 1-3 (26.49 and 26.39 uA; SHUFFLE PASS). The canonical
-  order passed at both corners too. Six seeded orders are a sample, not a proof that no
-  order fails.
+- **`make shuffle` on commit 154ac4f**, with the summer's held-node fix that was later
+  taken back (below): every power-up finished on its first run and every isupply deck
+  converged on start set 1, at fast_cold and slow_cold, seeds 1-3 (26.49 and 26.39 uA;
+  SHUFFLE PASS). The canonical order passed at both corners too. Six seeded orders are a
+  sample, not a proof that no order fails.
 
 ### Supply detector (R15) and supply rejection (R16)
 
@@ -504,10 +504,20 @@ in a fresh clone of commit X with an empty HOME.
   VSS and VDD. Every well is now at VREF (XRN1's at FB, since FB swings around VREF and
   would forward-bias its diffusion into a VREF well), the reset switch on each input is a
   single PMOS with its well at VREF, and XN's reaches FB through a node T tied to VREF
-  out of reset. The summer's pseudo-resistor wells moved from the gates to VSB. Each
-  well's junction to the substrate is written into its block as the kit's isolbox with
-  its p-well joined to its n-well, which leaves the n-well's junction (signoff's
-  schematic reader refuses ddnwpsub itself, signoff/pending).
+  out of reset. Each well's junction to the substrate in the gain stage and the buffer is
+  written into its block as the kit's isolbox with its p-well joined to its n-well,
+  which leaves the n-well's junction (signoff's schematic reader refuses ddnwpsub
+  itself, signoff/pending).
+- **The summer's fix was taken back.** Its pseudo-resistor wells moved from the gates to
+  VSB, every summer well's junction written in as isolbox, and Cc split into 30 um units
+  with its bottom plate on the gate. In the CI runs of 154ac4f every row passed but the
+  ramp bench's: its transient stopped where the supply returns after the dip (0.3515 s,
+  "timestep too small" at the gate G1P) at fast_cold and fast_hot, first guide and
+  second alike, and at tt it had not finished in 15 minutes. With the summer as before
+  (and the other blocks as they are), ramp at fast_hot met 77.84 dB after the ramp and
+  77.88 dB after the dip (signoff sim, 2.60 and 2.77 mV common-mode errors). Which of the
+  three parts stops the return was not isolated. The summer stays as before, its R14
+  and R18 fixes listed in signoff/pending.
 - **The held-node benches needed four tries to give a DC level.** (1) An operating point
   with the nodes free (gmin 1e-19) failed in the gain stage from every start tried, with
   gmin and source stepping, and with the loop broken at FB too. (2) A continuation that
@@ -542,9 +552,7 @@ in a fresh clone of commit X with an empty HOME.
 
 ### MIM units (R18)
 
-- The MIMs of summer (Cc 15 x 29.8 um, Cvsb 2 x 28.27 um), gain (Cc 2 x 23.75 um, the
-  delay cells' 2 x 28.27 um) and buffer (Chp 15 x 29.8 um) are written as the generator
-  will draw them, each the area of the plate it replaces. The summer's Cc now has its top
-  plate (the kit's 55 mohm) on the stack's output and its bottom plate on the gate, as the
-  stack's and the gain stage's inputs have it, and its bottom-plate parasitic moved to the
-  gate.
+- The MIMs of the gain stage (Cc 2 x 23.75 um, the delay cells' 2 x 28.27 um) and the
+  buffer (Chp 15 x 29.8 um) are written as the generator will draw them, each the area of
+  the plate it replaces, as the bias block's are. The summer's (Cc 15 x 29.8 um, Cvsb
+  2 x 28.27 um) went back with its held-node fix above and are listed in signoff/pending.
