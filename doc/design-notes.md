@@ -139,6 +139,10 @@ corner that made it.
 
 ## 7. Operating points of every run
 
+(Section 15 gives the state that replaced parts of this one: the power-up now runs to
+22 ms, past every release; every node of the IP has a start value but the range logic;
+there are two start sets, all nodes and all but the bias block.)
+
 Every whole-circuit bench but startup is a command (engafe/bench.py) that first powers its
 own circuit up, at its own corner, supply, temperature and mismatch sample and on its own
 netlist (the stack extracted), and takes block-level start values from the end of that
