@@ -11,10 +11,11 @@ eng_afe design review: findings
 ====================
 
 The plan was reviewed in a first round (findings F1-F8) and a second round (R1-R4), the
-landed circuit and the drawn input stage in a later review (R5-R13), and the landed design,
-a clean-clone CI run and cases run outside the project in a third round (R14-R20). Each finding is
-listed with the case that fails, its severity, the fix or the reason for none, and the
-test or run that would fail if it came back.
+landed circuit and the drawn input stage in a later review (R5-R13), the landed design, a
+clean-clone CI run and cases run outside the project in a third round (R14-R20), and a
+power-up case with a rising reference current in R21. Each finding is listed with the case
+that fails, its severity, the fix or the reason for none, and the test or run that would
+fail if it came back.
 
 A "row" is a row of ``signoff run signoff/eng_afe.toml`` or ``signoff/stack.toml``. The
 locked rows are the specification's, and the others are the project's own. A design-aid
@@ -271,3 +272,10 @@ The findings, their fixes and their cover are listed in the following table.
        name.
      - A plain deck that meets the gain rows at every corner.
      - open: later, with the plain deck
+   * - R21
+     - Detector thresholds scale with IBIAS: a reference rising with a slow supply ends
+       fast-settle early; the gain fails.
+     - medium
+     - Documented: IBIAS at 1 uA throughout power-up (doc/blocks.md, section 8).
+     - No bench: ramp rows drive IBIAS at 1 uA.
+     - documented

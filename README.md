@@ -43,7 +43,7 @@ project's row out_inverting).
 | INP, INN | input | electrode, AC-coupled on chip; OUT = -A (INP - INN) in band |
 | OUT | output | single-ended, at rest near VB + 0.65 V (~1.6 V at tt), drives 5 pF |
 | RANGE | input | static CMOS level: VDD = high range (80 dB), VSS = low range (60 dB) |
-| IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply |
+| IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply; at its 1 uA whenever its headroom allows, also while VDD ramps (doc/blocks.md, section 8) |
 
 ## 3. Results
 
@@ -109,9 +109,9 @@ its 100 mismatch runs.
 
 The rows that the project added with its third design review: held_gain and held_summer
 (aid-free levels of the held nodes, R14), ramp_gain, dip_gain, ramp_cm and dip_cm (a
-100 ms supply ramp from zero charge and a 1 ms dip to 2.0 V, R15), psrr_high and psrr_low
-(supply rejection from 100 Hz to 4 kHz, R16). The extracted netlist that every
-whole-circuit bench simulates is written in one canonical order: five extractions of the
+100 ms supply ramp from zero charge and a 1 ms dip to 2.0 V, with IBIAS at its 1 uA
+throughout, R15), psrr_high and psrr_low (supply rejection from 100 Hz to 4 kHz, R16).
+The extracted netlist that every whole-circuit bench simulates is written in one canonical order: five extractions of the
 drawn stack, in five fresh clones (the CI runs of 798e6d0, c154c1f, 154ac4f twice and
 10290ed), gave the same file (md5 f0a5034da9a307c3ce59a110b0680f42).
 

@@ -40,7 +40,7 @@ The other outputs of `bias` are listed in the following table.
 | ITOP | 18 uA (+-3%) out of `bias` into the stack's top node, for that node from 1.0 V up to VDD - 0.30 V |
 | VREF | ~1.45 V at tt (1.30-1.60 V over the corners), referred to VSS: a unit current from the mirrors into an rppd string, so that it does not follow VDD (design review R16). The gain stage's reference (a gate, pseudo-resistor wells and the far plates of its capacitors), filtered by 10 pF |
 | VB | ~0.95 V at tt (0.85-1.05 V), referred to VSS in the same way: the buffer's high-pass bias node (one rhigh end), from a string of its own, because one shared with VREF closed a positive loop around the gain stage through the buffer's high-pass |
-| FS, FSB | fast-settle. A VSS-referred detector (an rhigh divider of VDD against the VREF string's tap, with hysteresis) releases a timer when VDD rises above 2.32-2.86 V; FS = VDD and FSB = VSS until ~15.5 ms after that (15.3-15.8 ms over the corners), then FS = VSS and FSB = VDD. VDD falling below 2.18-2.68 V resets the timer and re-arms fast-settle (design review R15). Each line is driven through 3 Mohm of rhigh into 2.26 pF, so its edges take 13-30 us (design review R17) |
+| FS, FSB | fast-settle. A VSS-referred detector (an rhigh divider of VDD against the VREF string's tap, with hysteresis) releases a timer when VDD rises above 2.32-2.86 V with IBIAS at its 1 uA (the thresholds scale with IBIAS); FS = VDD and FSB = VSS until ~15.5 ms after that (15.3-15.8 ms over the corners), then FS = VSS and FSB = VDD. VDD falling below 2.18-2.68 V resets the timer and re-arms fast-settle (design review R15). Each line is driven through 3 Mohm of rhigh into 2.26 pF, so its edges take 13-30 us (design review R17) |
 
 ## 3. Current budget
 
@@ -125,6 +125,10 @@ with its well tied to its source OUT, drives the bench's 5 pF at 1 uA.
     .subckt bias VDD VSS IBIAS ITOP VREF VB FS FSB VBN VBNC VBP VBPC
 
 IBIAS takes 1 uA from the bench, sourced from VDD into the pin, into an NMOS cascode diode.
+IBIAS must deliver its 1 uA as soon as the pin's headroom to VDD allows, through every
+power-up and dip, as a current source with compliance to VDD does. A reference that rises
+with a slow supply lowers the detector's thresholds, so fast-settle ends before VDD is up,
+and the gain then fails its row after a 100 ms ramp.
 
 ## 9. Design-aid block benches
 

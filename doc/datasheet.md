@@ -20,9 +20,9 @@ cap_cmim capacitor and held at a replica level through a pseudo-resistor. A summ
 adds the three pair outputs by a current ratio, a capacitive-feedback gain stage sets the
 range, and a high-pass into a source follower drives 5 pF. The references VREF and VB are
 referred to VSS, so OUT does not follow the supply. A supply detector in the bias block
-starts fast-settle when VDD rises above 2.3-2.9 V and starts it again after a dip below
-2.2-2.7 V; fast-settle ties the coupled gates to their levels for about 15 ms, so the
-inputs do not wait on their pseudo-resistors after power-up or a dip.
+starts fast-settle when VDD rises above 2.3-2.9 V, with IBIAS at its 1 uA, and starts it
+again after a dip below 2.2-2.7 V; fast-settle ties the coupled gates to their levels for
+about 15 ms, so the inputs do not wait on their pseudo-resistors after power-up or a dip.
 
 Each block is a SPICE subcircuit of the kit's devices (`spice/`). The input stage is
 drawn (`layout/stack.tcl`) and is simulated from its extracted layout. The summer, gain,
@@ -60,7 +60,7 @@ The subcircuit `eng_afe` (spice/eng_afe.spice) has the pins below, in this order
 | INP, INN | input | electrode inputs, AC-coupled on chip, driven through 200 ohm each in the specification's testbench |
 | OUT | output | single-ended, at rest near VB + 0.65 V (~1.6 V at tt), drives 5 pF |
 | RANGE | input | static CMOS level: VDD selects the high range (80 dB), VSS the low range (60 dB) |
-| IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply current |
+| IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply current; at its 1 uA whenever its headroom allows, also while VDD ramps (doc/blocks.md, section 8) |
 
 The output is inverting in band: OUT falls when INP rises, OUT = -A (INP - INN). The
 project's row out_inverting holds the phase of OUT against INP - INN at 1 kHz between 90
