@@ -43,24 +43,26 @@ project's row out_inverting).
 | INP, INN | input | electrode, AC-coupled on chip; OUT = -A (INP - INN) in band |
 | OUT | output | single-ended, at rest near VB + 0.65 V (~1.6 V at tt), drives 5 pF |
 | RANGE | input | static CMOS level: VDD = high range (80 dB), VSS = low range (60 dB) |
-| IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply; at its 1 uA whenever its headroom allows, also while VDD ramps (doc/blocks.md, section 8) |
+| IBIAS | input | 1 uA reference current sourced from VDD into the pin whenever its headroom allows, also while VDD ramps (doc/blocks.md, section 8); counted in the supply |
 
 ## 3. Results
 
 Every figure below is from one run: `.ci/run` in a fresh clone of commit 10290ed with an
-empty HOME on 2026-12-24, 8 cores, 39.5 minutes in all (219 core-minutes of CPU
-time, so about 110 minutes on two cores, inside CI's 120, but above the 170 core-minutes budgeted, see signoff/pending). `signoff run
-signoff/stack.toml` gave SIGNOFF OPEN (DRC's MIM.gR alone, design review R8) and `signoff
-run signoff/eng_afe.toml` gave SIGNOFF PASS (36 of 36 rows, the three planted circuit faults caught). "Worst" is the worst of the five corners (tt,
-slow_cold, slow_hot, fast_cold, fast_hot), of both ranges for held_gain, or of the 100
-mismatch runs for cmrr. The source says what was simulated: transistor rows run the stack
-from its extracted layout and the other four blocks as schematics (signoff's table calls
-these "met on the schematic", since not every block is drawn), the held-node rows are
-block decks without the stack, and model rows come from the model bench
-(doc/datasheet.md, section 9). The same table, made by doc/plots.py from that run, is
-section 4 of doc/datasheet.md.
-
-its 100 mismatch runs.
+empty HOME on 2026-12-24, 8 cores, 39.5 minutes in all (219 core-minutes of CPU time, so
+about 110 minutes on two cores, inside CI's 120, but above the 170 core-minutes budgeted,
+see signoff/pending). `signoff run signoff/stack.toml` gave SIGNOFF OPEN (DRC's MIM.gR
+alone, design review R8) and `signoff run signoff/eng_afe.toml` gave SIGNOFF PASS (36 of
+36 rows, the three planted circuit faults caught). The last CI run, of commit 4ad3387
+(only documents and signoff/pending changed after 10290ed), took 36.1 minutes on 8 cores
+with an empty HOME on 2026-12-25 (199 core-minutes by /usr/bin/time) and gave the same
+two verdicts, 36 of 36 rows and 3 of 3 circuit faults; its figures were not copied here.
+"Worst" is the worst of the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot),
+of both ranges for held_gain, or of the 100 mismatch runs for cmrr. The source says what
+was simulated: transistor rows run the stack from its extracted layout and the other four
+blocks as schematics (signoff's table calls these "met on the schematic", since not every
+block is drawn), the held-node rows are block decks without the stack, and model rows come
+from the model bench (doc/datasheet.md, section 9). The same table, made by doc/plots.py
+from that run, is section 4 of doc/datasheet.md.
 
 | row | limit | unit | tt | worst (corner) | source |
 |---|---|---|---|---|---|
@@ -111,9 +113,10 @@ The rows that the project added with its third design review: held_gain and held
 (aid-free levels of the held nodes, R14), ramp_gain, dip_gain, ramp_cm and dip_cm (a
 100 ms supply ramp from zero charge and a 1 ms dip to 2.0 V, with IBIAS at its 1 uA
 throughout, R15), psrr_high and psrr_low (supply rejection from 100 Hz to 4 kHz, R16).
-The extracted netlist that every whole-circuit bench simulates is written in one canonical order: five extractions of the
-drawn stack, in five fresh clones (the CI runs of 798e6d0, c154c1f, 154ac4f twice and
-10290ed), gave the same file (md5 f0a5034da9a307c3ce59a110b0680f42).
+The extracted netlist that every whole-circuit bench simulates is written in one canonical
+order: five extractions of the drawn stack, in five fresh clones (the CI runs of 798e6d0,
+c154c1f, 154ac4f twice and 10290ed), gave the same file (md5
+f0a5034da9a307c3ce59a110b0680f42).
 
 The drawn stack is 1762.7 x 1072 um, 1,890,700 um2 (signoff's stack.area_um2); the four
 undrawn blocks are estimated at 280,600 um2 before routing (doc/datasheet.md, section 6),

@@ -60,7 +60,7 @@ The subcircuit `eng_afe` (spice/eng_afe.spice) has the pins below, in this order
 | INP, INN | input | electrode inputs, AC-coupled on chip, driven through 200 ohm each in the specification's testbench |
 | OUT | output | single-ended, at rest near VB + 0.65 V (~1.6 V at tt), drives 5 pF |
 | RANGE | input | static CMOS level: VDD selects the high range (80 dB), VSS the low range (60 dB) |
-| IBIAS | input | 1 uA reference current sourced from VDD into the pin, counted in the supply current; at its 1 uA whenever its headroom allows, also while VDD ramps (doc/blocks.md, section 8) |
+| IBIAS | input | 1 uA reference current sourced from VDD into the pin whenever its headroom allows, also while VDD ramps (doc/blocks.md, section 8); counted in the supply current |
 
 The output is inverting in band: OUT falls when INP rises, OUT = -A (INP - INN). The
 project's row out_inverting holds the phase of OUT against INP - INN at 1 kHz between 90
